@@ -1,0 +1,114 @@
+ALARS comparator offset and its dependence on level
+* ==============================================================================
+* comparator_offset.sp    comparator threshold at three levels
+* ==============================================================================
+
+.include $ROOT/benches/alars_params.sp
+.include $ROOT/circuits/alars_bias.sp
+.include $ROOT/circuits/alars_comparator.sp
+.include $ROOT/circuits/alars_level_up.sp
+.include $ROOT/circuits/alars_level_down.sp
+
+* The thresholds must resolve 0.02 LSB (23 uV), far below the default
+* tolerances, so they are tightened here.
+.option reltol=1e-5 vntol=1e-8 abstol=1e-14
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+xbias isub ibuf ib vdda 0 alars_bias
+visub vdda isub 0   $ amplifier sinks unused here
+vibuf vdda ibuf 0
+
+* ------------------------------------------------------------------------------
+* Comparator clock from the core domain
+* ------------------------------------------------------------------------------
+* Reset for the first half of each cycle, evaluate for the second
+vck  cks 0 pulse(0 {vccd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+rck  cks ck {rsrc}
+xup  ck clk clkb vccd vdda 0 alars_level_up
+cwck  clk  0 20f   $ estimated wire load
+cwckb clkb 0 20f   $ estimated wire load
+
+* ------------------------------------------------------------------------------
+* Search
+* ------------------------------------------------------------------------------
+* The trial difference inp - inn is held on node x and moved in a window early
+* in each reset half, against the decision held from the cycle before, by a
+* step that halves every cycle. A cycle whose step is zero conditions the
+* comparator at a new level. Cycle schedule:
+*   0 to 7   coarse search at 0.600 V over plus or minus 96 LSB
+*   8 to 15  fine search at 0.600 V over plus or minus 4 LSB
+*   17 to 19 steps of -10, +11 and -2 LSB for the decision times
+*   20 to 28 fine search at 0.225 V
+*   29 to 37 fine search at 0.975 V
+.param tw = {0.1*tclk}
+vwin win 0 pulse(0 1 {0.05*tclk} 10n 10n {tw - 10n} {tclk})
+bcyc  cyc  0 v = floor(time/{tclk}) + 0.5
+bstep step 0 v = {lsb}*((v(cyc) > 1 && v(cyc) < 9) ? 96*pow(2, 0.5 - v(cyc)) :
++   (v(cyc) > 9 && v(cyc) < 17) ? 4*pow(2, 8.5 - v(cyc)) :
++   (v(cyc) > 17 && v(cyc) < 18) ? -10 : (v(cyc) > 18 && v(cyc) < 19) ? 11 :
++   (v(cyc) > 19 && v(cyc) < 20) ? -2 :
++   (v(cyc) > 22 && v(cyc) < 30) ? 4*pow(2, 21.5 - v(cyc)) :
++   (v(cyc) > 31 && v(cyc) < 39) ? 4*pow(2, 30.5 - v(cyc)) : 0)
+bsign sign 0 v = (v(cyc) > 17 && v(cyc) < 20) ? 1 : (v(dec) > {vccd/2} ? -1 : 1)
+bx   0 x i = v(win)*v(sign)*v(step)/{tw}
+cx   x 0 1
+rx   x 0 1e12
+vcm cm 0 pwl(0 0.6 {20*tclk} 0.6 {20*tclk + 10n} 0.225 {29*tclk} 0.225 {29*tclk + 10n} 0.975)
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+* inp comes from the hold buffer, inn from the ladder (R and its 0.3 pF)
+binp inps 0 v = v(cm) + v(x)/2
+rinp inps inp 2k
+binn inns 0 v = v(cm) - v(x)/2
+rinn inns inn 40k
+xcdac inn 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.5
+
+* ------------------------------------------------------------------------------
+* Comparator and its load
+* ------------------------------------------------------------------------------
+xdut inp inn clk clkb out ib vdda 0 alars_comparator
+xdn  out dec vccd 0 alars_level_down
+cdec dec 0 3f   $ estimated standard-cell input
+
+.csparam lsbc  = {lsb}
+.csparam tclkc = {tclk}
+.csparam vddc  = {vdd}
+
+.control
+let t06   = 16.3*tclkc
+let tlo   = 29.3*tclkc
+let thi   = 38.3*tclkc
+let tstop = 38.35*tclkc
+let trise = 18.5*tclkc
+let tfall = 19.5*tclkc
+let half  = vddc/2
+tran 50n $&tstop
+meas tran thr06 find v(x) at=$&t06
+meas tran thrlo find v(x) at=$&tlo
+meas tran thrhi find v(x) at=$&thi
+meas tran delay_rise trig v(clk) val=$&half rise=1 from=$&trise targ v(out) val=$&half rise=1 from=$&trise
+meas tran delay_fall trig v(clk) val=$&half rise=1 from=$&tfall targ v(out) val=$&half fall=1 from=$&tfall
+let offset_lsb     = thr06/lsbc
+let offset_lo_lsb  = thrlo/lsbc
+let offset_hi_lsb  = thrhi/lsbc
+let level_span_lsb = offset_hi_lsb - offset_lo_lsb
+let level_bow_lsb  = offset_lsb - (offset_lo_lsb + offset_hi_lsb)/2
+let decision_ns    = 1e9*delay_rise
+if delay_fall > delay_rise
+  let decision_ns = 1e9*delay_fall
+end
+echo "offset_lsb = $&offset_lsb"
+echo "offset_lo_lsb = $&offset_lo_lsb"
+echo "offset_hi_lsb = $&offset_hi_lsb"
+echo "level_span_lsb = $&level_span_lsb"
+echo "level_bow_lsb = $&level_bow_lsb"
+echo "decision_ns = $&decision_ns"
+.endc
+
+.end

@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# run_converter.py    eight bridge settings through the whole chain
+# ==============================================================================
+"""Converter bench: one ngspice run for each bridge setting, side by side.
+
+Each run starts from a supply ramp with rst_n and en released together, so
+the first code measures the path from power-up. Figures go to stdout as
+'name = number' for signoff; a run that fails makes the command fail.
+"""
+
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+
+import linearity  # noqa: E402
+import netlist  # noqa: E402
+
+PARENTS = ["circuits/alars_top.sp"]
+COSIM = ROOT / "build/cosim/alars_sar_ctrl_cosim.so"
+TEMPLATE = HERE / "converter.sp"
+RUN_SECONDS = 600
+
+# Controller outputs in the wrapper's order (element 0 is the vector's MSB)
+DAC = [f"dac{bit}" for bit in range(9, -1, -1)]
+CODE = [f"code{bit}" for bit in range(9, -1, -1)]
+OUTPUTS = DAC + ["sample", "cal", "comp_clk"] + CODE + ["valid", "cal_busy", "overflow"]
+
+
+# ------------------------------------------------------------------------------
+# Shared numbers
+# ------------------------------------------------------------------------------
+def read_params(path):
+    suffix = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    params = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)(meg|[tgkmunpf])?\s*$", line, re.IGNORECASE)
+        if match:
+            params[match.group(1).lower()] = float(match.group(2)) * suffix.get((match.group(3) or "").lower(), 1)
+    return params
+
+
+PARAMS = read_params(ROOT / "benches/alars_params.sp")
+SETTINGS = [int(PARAMS[f"setting{index}"]) for index in range(8)]
+TCLK = 1 / PARAMS["fclk"]
+
+
+# ------------------------------------------------------------------------------
+# One run
+# ------------------------------------------------------------------------------
+MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.IGNORECASE | re.MULTILINE)
+
+
+def cosim_lines(vccd):
+    """Bridges and the d_cosim instance.
+
+    The controller's macro outputs drive the top's sky130_fd_sc_hd buffers; code,
+    status, offset and sum come out for the bench alone.
+    """
+    digital = " ".join(f"{name}_d" for name in OUTPUTS)
+    analog = " ".join(name for name in OUTPUTS)
+    return "\n".join([
+        f'.model ctrl_cosim d_cosim simulation="{COSIM}" delay=2n',
+        f".model ctrl_in  adc_bridge in_low={0.3 * vccd} in_high={0.7 * vccd} rise_delay=2n fall_delay=2n",
+        f".model ctrl_out dac_bridge out_low=0 out_high={vccd} out_undef={vccd / 2} input_load=1e-12 t_rise=3n t_fall=3n",
+        "ain   [cmp en_a rst_a clk_a] [cmp_d en_d rst_d clk_d] ctrl_in",
+        f"actrl [cmp_d en_d rst_d clk_d] [{digital}] ctrl_cosim",
+        f"aout  [{digital}] [{analog}] ctrl_out",
+    ])
+
+
+def measure_lines(vccd):
+    """Code at the first valid strobe, and the raw result of the first five conversions.
+
+    A conversion starts where sample falls. Its last bit cycle (cycle 11) begins
+    nine cycles later: the ladder then holds every decided bit with bit 0 on
+    trial, and the comparator's decision on bit 0 stands at the end of the cycle.
+    """
+    lines = ["let t_code = t_valid + 100n"]
+    lines += [f"meas tran {name} find v({name}) at=$&t_code" for name in CODE + ["overflow"]]
+    for index in range(5):
+        lines.append(f"meas tran t_sample{index} when v(sample)={vccd / 2:.4f} fall={index + 1}")
+        lines.append(f"let t_probe = t_sample{index} + {9.25 * TCLK:.6e}")
+        lines += [f"meas tran {name}_r{index} find v({name}) at=$&t_probe" for name in DAC]
+        lines.append(f"let t_probe = t_sample{index} + {9.9 * TCLK:.6e}")
+        lines.append(f"meas tran cmp_r{index} find v(cmp) at=$&t_probe")
+    return "\n".join(lines)
+
+
+def raw_code(values, index):
+    """Raw code of conversion index: the ladder register after bit 0, plus one."""
+    trial = bits(values, "dac", 10, f"_r{index}")
+    decision = values[f"cmp_r{index}"] > values["vccd_half"]
+    register = (trial & ~1) | int(decision)
+    return min(register + 1, 1023)
+
+
+def run_setting(code, folder, header, cells, parents, vccd, extra=""):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = TEMPLATE.read_text()
+    for key, value in {
+        "@COSIM_LINES@": cosim_lines(vccd),
+        "@MEASURES@": measure_lines(vccd) + "\n" + extra,
+        "@SAVES@": " ".join(["en_a", "clk_a", "cmp", "vdda#branch", "vccd#branch"] + OUTPUTS),
+        "@VCCD_HALF@": f"{vccd / 2:.4f}",
+        "@CODE@": str(code),
+        "@HEADER@": str(header),
+        "@CELLS@": str(cells),
+        "@PARENTS@": str(parents),
+        "@PARAMS@": str(ROOT / "benches/alars_params.sp"),
+        "@COSIM@": str(COSIM),
+    }.items():
+        deck = deck.replace(key, value)
+    (folder / "run.sp").write_text(deck)
+    start = time.monotonic()
+    result = subprocess.run(
+        ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=RUN_SECONDS,
+        env=dict(os.environ, OMP_NUM_THREADS="1"),
+    )
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
+        raise RuntimeError(f"setting {code}: ngspice failed, see {folder / 'run.log'}")
+    values = {name.lower(): float(number) for name, number in MEASURE.findall(log)}
+    values["seconds"] = time.monotonic() - start
+    return values
+
+
+def bits(values, prefix, count, time_suffix=""):
+    word = 0
+    for bit in range(count):
+        key = f"{prefix}{bit}{time_suffix}"
+        if key not in values:
+            raise RuntimeError(f"missing measure {key}")
+        word |= (values[key] > values["vccd_half"]) << bit
+    return word
+
+
+def judge_run(code, values):
+    for key in ("t_en", "t_valid", "vccd_half", "overflow"):
+        if key not in values or not math.isfinite(values[key]):
+            raise RuntimeError(f"setting {code}: no {key} measured")
+    raws = [raw_code(values, index) for index in range(5)]
+    result = {
+        "code": bits(values, "code", 10),
+        "overflow": values["overflow"] > values["vccd_half"],
+        "first_valid_cycles": math.ceil((values["t_valid"] - values["t_en"]) / TCLK - 0.25),
+        "calibration": raws[:4],
+        "raw": raws[4],
+        "points": int(values.get("points", 0)),
+        "seconds": values["seconds"],
+    }
+    # the controller keeps its offset inside; raw less code gives it back unless clamped
+    result["offset"] = result["raw"] - result["code"]
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def main():
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/converter"))
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    vccd = float(os.environ["SIGNOFF_VCCD"])
+    if not COSIM.exists():
+        sys.exit(f"missing {COSIM}: run make cosim")
+
+    parents = work / "parents.spice"
+    parents.write_text(netlist.build(PARENTS, cells))
+    devices = netlist.device_count([cells.read_text(), parents.read_text()], "alars_top")
+    print(f"devices = {devices}")
+
+    workers = max(1, min(len(SETTINGS), int(os.environ.get("ALARS_WORKERS", os.cpu_count() or 1))))
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {code: pool.submit(run_setting, code, work / f"setting_{code}", header, cells, parents, vccd) for code in SETTINGS}
+        results = {code: judge_run(code, future.result()) for code, future in futures.items()}
+
+    for code in SETTINGS:
+        result = results[code]
+        calibration = " ".join(str(value) for value in result["calibration"])
+        print(f"# setting {code}: code {result['code']}, offset {result['offset']:+d}, "
+              f"overflow {int(result['overflow'])}, calibration codes {calibration}, "
+              f"first valid {result['first_valid_cycles']} cycles, {result['points']} points, {result['seconds']:.0f} s")
+        print(f"code_{code} = {result['code']}")
+        print(f"stored_offset_{code} = {result['offset']}")
+
+    measured = [results[code]["code"] for code in SETTINGS]
+    print(f"eight_point_error_lsb = {linearity.eight_point_error_lsb(SETTINGS, measured):.4f}")
+    print(f"gain_error_pct = {linearity.gain_error_pct(SETTINGS, measured):.4f}")
+    print(f"first_valid_cycles = {max(result['first_valid_cycles'] for result in results.values())}")
+    print(f"time_points = {max(result['points'] for result in results.values())}")
+    print(f"run_seconds = {max(result['seconds'] for result in results.values()):.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,112 @@
+ALARS ladder DC levels and settling
+* ==============================================================================
+* ladder_dc.sp    ladder levels, linearity and MSB settling
+* ==============================================================================
+
+.include $ROOT/benches/alars_params.sp
+.include $ROOT/circuits/alars_ladder.sp
+.include $ROOT/circuits/alars_comparator.sp
+
+.param tstep = 4u
+
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+vdda  vdda  0 {vdd}
+vccd  vccd  0 {vccd}
+vrefs vrefs 0 {vref_nom}
+rref  vrefs vref 2
+
+* ------------------------------------------------------------------------------
+* Code to bits
+* ------------------------------------------------------------------------------
+* In DC the code comes from vcode. In transient the PWL steps through
+* 0, 512, 1023, 512, 511, 512 every tstep with 2 ns edges.
+vcode code 0 dc 0 pwl(0 0 {tstep} 0 {tstep+2n} 512 {2*tstep} 512 {2*tstep+2n} 1023
++ {3*tstep} 1023 {3*tstep+2n} 512 {4*tstep} 512 {4*tstep+2n} 511 {5*tstep} 511 {5*tstep+2n} 512)
+bb9 s9 0 v = {vccd}*(floor((v(code)+0.5)/512) - 2*floor((v(code)+0.5)/1024))
+bb8 s8 0 v = {vccd}*(floor((v(code)+0.5)/256) - 2*floor((v(code)+0.5)/512))
+bb7 s7 0 v = {vccd}*(floor((v(code)+0.5)/128) - 2*floor((v(code)+0.5)/256))
+bb6 s6 0 v = {vccd}*(floor((v(code)+0.5)/64)  - 2*floor((v(code)+0.5)/128))
+bb5 s5 0 v = {vccd}*(floor((v(code)+0.5)/32)  - 2*floor((v(code)+0.5)/64))
+bb4 s4 0 v = {vccd}*(floor((v(code)+0.5)/16)  - 2*floor((v(code)+0.5)/32))
+bb3 s3 0 v = {vccd}*(floor((v(code)+0.5)/8)   - 2*floor((v(code)+0.5)/16))
+bb2 s2 0 v = {vccd}*(floor((v(code)+0.5)/4)   - 2*floor((v(code)+0.5)/8))
+bb1 s1 0 v = {vccd}*(floor((v(code)+0.5)/2)   - 2*floor((v(code)+0.5)/4))
+bb0 s0 0 v = {vccd}*(floor(v(code)+0.5)       - 2*floor((v(code)+0.5)/2))
+
+* Bit drivers
+rd9 s9 d9 100
+rd8 s8 d8 100
+rd7 s7 d7 100
+rd6 s6 d6 100
+rd5 s5 d5 100
+rd4 s4 d4 100
+rd3 s3 d3 100
+rd2 s2 d2 100
+rd1 s1 d1 100
+rd0 s0 d0 100
+
+* ------------------------------------------------------------------------------
+* Ladder and its comparator load
+* ------------------------------------------------------------------------------
+xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdac vref vccd 0 alars_ladder
+
+* The comparator sits in reset with its other input at mid-scale.
+vinp  inps 0 {vmid}
+rinp  inps inp 2k
+vclk  clks 0 0
+vclkb clkbs 0 {vdd}
+rclk  clks  clk  {rsrc}
+rclkb clkbs clkb {rsrc}
+ibias ib 0 2u
+xcmp inp vdac clk clkb out ib vdda 0 alars_comparator
+
+* ------------------------------------------------------------------------------
+* Analyses
+* ------------------------------------------------------------------------------
+.csparam lsbc = {lsb}
+
+.control
+set noaskquit
+
+* Static levels over every code
+dc vcode 0 1023 1
+let lsbv  = lsbc
+let vout  = v(vdac)
+let v0    = vout[0]
+let v511  = vout[511]
+let v512  = vout[512]
+let v1023 = vout[1023]
+let slope = (v1023 - v0)/1023
+let line  = v0 + slope*v(code)
+let dev   = abs(vout - line)/lsbv
+let code0_lsb    = v0/lsbv
+let code1023_lsb = v1023/lsbv
+let dnl_msb_lsb  = (v512 - v511)/lsbv - 1
+let inl_lsb      = vecmax(dev)
+echo "code0_lsb = $&code0_lsb"
+echo "code1023_lsb = $&code1023_lsb"
+echo "dnl_msb_lsb = $&dnl_msb_lsb"
+echo "inl_lsb = $&inl_lsb"
+
+* Settling after the MSB transitions, against the static level of code 512
+let tol = 0.05*lsbv
+set final = "$&v512"
+set tol = "$&tol"
+tran 2n 24u
+let err = abs(v(vdac) - $final)
+meas tran tlast1 when err=$tol cross=last from=4u  to=8u
+meas tran tlast3 when err=$tol cross=last from=12u to=16u
+meas tran tlast5 when err=$tol cross=last from=20u to=24u
+let settle_ns = 1e9*(tlast1 - 4u)
+if tlast3 - 12u > settle_ns/1e9
+  let settle_ns = 1e9*(tlast3 - 12u)
+end
+if tlast5 - 20u > settle_ns/1e9
+  let settle_ns = 1e9*(tlast5 - 20u)
+end
+echo "settle_ns = $&settle_ns"
+.endc
+
+.end

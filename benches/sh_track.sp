@@ -1,0 +1,88 @@
+sh_track: sample-and-hold tracking error and pedestal
+* ==============================================================================
+* sh_track.sp    S/H track settling over the vamp range
+* ==============================================================================
+.include $ROOT/circuits/alars_bias.sp
+.include $ROOT/circuits/alars_sample_hold.sp
+.include $ROOT/circuits/alars_comparator.sp
+.include $ROOT/benches/alars_params.sp
+
+* subtractor output impedance, taken high
+.param rsub = 2k
+
+* input level before each of the six conversions
+.param lev0 = 0.6
+.param lev1 = 0.075
+.param lev2 = 1.125
+.param lev3 = 0.3
+.param lev4 = 0.9
+.param lev5 = 0.075
+.param tconv = {12*tclk}
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vdda   vdda  0  {vdd}
+vdac   vdac  0  {vmid}
+
+* ------------------------------------------------------------------------------
+* Input steps in mid-hold, through the subtractor output impedance
+* ------------------------------------------------------------------------------
+vstep  src   0  pwl(0 {lev0}
++ {1*tconv - 3*tclk} {lev0} {1*tconv - 3*tclk + tedge} {lev1}
++ {2*tconv - 3*tclk} {lev1} {2*tconv - 3*tclk + tedge} {lev2}
++ {3*tconv - 3*tclk} {lev2} {3*tconv - 3*tclk + tedge} {lev3}
++ {4*tconv - 3*tclk} {lev3} {4*tconv - 3*tclk + tedge} {lev4}
++ {5*tconv - 3*tclk} {lev4} {5*tconv - 3*tclk + tedge} {lev5})
+rsrc_sub src   vamp {rsub}
+cw_vamp  vamp  0 30f
+
+* ------------------------------------------------------------------------------
+* Sample pulses of two cycles, 0/vdda with real edges
+* ------------------------------------------------------------------------------
+vsmp   smp_s  0 pulse(0 {vdd} {tclk} {tedge} {tedge} {2*tclk - tedge} {tconv})
+vsmpb  smpb_s 0 pulse({vdd} 0 {tclk} {tedge} {tedge} {2*tclk - tedge} {tconv})
+rsmp   smp_s  smp  1k
+rsmpb  smpb_s smpb 1k
+cw_smp   smp  0 20f
+cw_smpb  smpb 0 20f
+
+* ------------------------------------------------------------------------------
+* S/H with the comparator as its load
+* ------------------------------------------------------------------------------
+vclk   clk   0 0
+vclkb  clkb  0 {vdd}
+xbias  ib_sub ib_buf ib_cmp vdda 0 alars_bias
+rload  vdda   ib_sub 100k
+xsh    vamp vsh smp smpb ib_buf vdda 0 alars_sample_hold
+xcmp   vsh vdac clk clkb cmp ib_cmp vdda 0 alars_comparator
+cw_vsh   vsh   0 40f
+
+.control
+save vamp vsh
+tran 5n 300u
+let tc = 1/240k
+let lsbv = 1.2/1024
+let errs = vector(6)
+let peds = vector(6)
+let k = 0
+repeat 6
+  let tend = (1 + 12*k)*tc + 2*tc - 2n
+  let thold = tend + 1u
+  meas tran vo find v(vsh) at=$&tend
+  meas tran vi find v(vamp) at=$&tend
+  meas tran vh find v(vsh) at=$&thold
+  let errs[k] = vo - vi
+  let peds[k] = vh - vo
+  let k = k + 1
+end
+let errs_ac = errs - mean(errs)
+let track = vecmax(abs(errs_ac))/lsbv
+let pedmax = vecmax(abs(peds))/lsbv
+let pedmean = mean(peds)/lsbv
+print errs peds
+echo "track_error_lsb = $&track"
+echo "pedestal_lsb = $&pedmean"
+echo "pedestal_max_lsb = $&pedmax"
+.endc
+.end

@@ -1,0 +1,36 @@
+* ==============================================================================
+* alars_bias.sp    constant-gm bias with start-up, three sinks
+* ==============================================================================
+.subckt alars_bias ib_sub ib_buf ib_cmp vdda vss
+
+* ------------------------------------------------------------------------------
+* Beta multiplier, 1 uA per branch
+* ------------------------------------------------------------------------------
+xn1  nb  nb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6   $ unit, moderate inversion at 1 uA
+xn2a pb  nb  ns   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6   $ four units, K = 4
+xn2b pb  nb  ns   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xn2c pb  nb  ns   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xn2d pb  nb  ns   vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xrs  ns  vss vss  sky130_fd_pr__res_high_po_0p69 l=190                                   $ 90 kohm sets 1 uA at tt
+xp3  nb  pb  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ long for supply rejection
+xp4  pb  pb  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* st rests high while nb is low, and xs3 then pulls current from pb into nb.
+* Once the loop runs, xs2 holds st near ground and xs3 is off.
+xs1a st  vss s1   vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ weak pull-up, four in series for 0.4 uA
+xs1b s1  vss s2   vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xs1c s2  vss s3   vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xs1d s3  vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xs2  st  nb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1  ad=0.6  as=0.6  pd=4.6 ps=4.6  $ overpowers the pull-up once nb is up
+xs3  pb  st  nb   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=1  ad=0.3  as=0.3  pd=2.6 ps=2.6
+
+* ------------------------------------------------------------------------------
+* Outputs, 2 uA each
+* ------------------------------------------------------------------------------
+xo1  ib_sub nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ two units
+xo2  ib_buf nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xo3  ib_cmp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6
+.ends alars_bias
