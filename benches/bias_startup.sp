@@ -27,6 +27,8 @@ xsub   vin subout subout sub_b vdda 0 alars_opamp
 xbuf   vin bufout bufout buf_b vdda 0 alars_opamp
 xcmp   vin vin 0 vdda cmp cmp_b vdda 0 alars_comparator
 
+.options method=gear
+
 .control
 save vdda vmsub#branch vmbuf#branch vmcmp#branch
 tran 20n 150u uic

@@ -19,7 +19,7 @@ ALARS comparator offset and its dependence on level
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 xbias isub ibuf ib vdda 0 alars_bias
-visub vdda isub 0   $ amplifier sinks unused here
+visub vdda isub 0   $ op-amp sinks return to vdda
 vibuf vdda ibuf 0
 
 * ------------------------------------------------------------------------------

@@ -16,7 +16,7 @@ xmt  s     ibias nt   vdda sky130_fd_pr__pfet_g5v0d10v5 w=2  l=2   ad=0.58 as=0.
 * ------------------------------------------------------------------------------
 * xm3 and xm4 sit in their own n-wells tied to p and q, so the latch trips
 * before p and q reach s and the pair stays in saturation at low input level.
-xm1  p     inp   s    vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1   ad=3.48 as=3.48 pd=24.58 ps=24.58 $ offset sigma 4.2 LSB
+xm1  p     inp   s    vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1   ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pair offset sigma 4.2 LSB
 xm2  q     inn   s    vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm3  o1    o2    p    p    sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow, keeps the threshold flat at low input level
 xm4  o2    o1    q    q    sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -26,7 +26,7 @@ cwp  p     vss  2f                                                              
 cwq  q     vss  2f                                                                                $ estimated n-well load of xm4
 
 * Reset to ground
-xr1  p     clkb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, 10 ns reset
+xr1  p     clkb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the reset half lasts 2 us
 xr2  q     clkb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr3  o1    clkb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr4  o2    clkb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
