@@ -16,7 +16,7 @@ import pathlib
 import re
 import subprocess
 import sys
-import time
+import threading
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -121,17 +121,20 @@ def run_setting(code, folder, header, cells, parents, vccd, extra=""):
     }.items():
         deck = deck.replace(key, value)
     (folder / "run.sp").write_text(deck)
-    start = time.monotonic()
-    result = subprocess.run(
-        ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=RUN_SECONDS,
-        env=dict(os.environ, OMP_NUM_THREADS="1"),
-    )
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
+    # CPU time of the ngspice process alone, since runs share the cores with others
+    with open(folder / "run.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        timer = threading.Timer(RUN_SECONDS, process.kill)
+        timer.start()
+        _, status, usage = os.wait4(process.pid, 0)
+        timer.cancel()
+    returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "run.log").read_text()
+    if returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
         raise RuntimeError(f"setting {code}: ngspice failed, see {folder / 'run.log'}")
     values = {name.lower(): float(number) for name, number in MEASURE.findall(log)}
-    values["seconds"] = time.monotonic() - start
+    values["seconds"] = usage.ru_utime + usage.ru_stime
     return values
 
 
@@ -190,7 +193,7 @@ def main():
         calibration = " ".join(str(value) for value in result["calibration"])
         print(f"# setting {code}: code {result['code']}, offset {result['offset']:+d}, "
               f"overflow {int(result['overflow'])}, calibration codes {calibration}, "
-              f"first valid {result['first_valid_cycles']} cycles, {result['points']} points, {result['seconds']:.0f} s")
+              f"first valid {result['first_valid_cycles']} cycles, {result['points']} points, {result['seconds']:.0f} s of CPU")
         print(f"code_{code} = {result['code']}")
         print(f"stored_offset_{code} = {result['offset']}")
 
@@ -199,7 +202,7 @@ def main():
     print(f"gain_error_pct = {linearity.gain_error_pct(SETTINGS, measured):.4f}")
     print(f"first_valid_cycles = {max(result['first_valid_cycles'] for result in results.values())}")
     print(f"time_points = {max(result['points'] for result in results.values())}")
-    print(f"run_seconds = {max(result['seconds'] for result in results.values()):.1f}")
+    print(f"run_cpu_seconds = {max(result['seconds'] for result in results.values()):.1f}")
 
 
 if __name__ == "__main__":

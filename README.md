@@ -54,7 +54,52 @@ The blocks are listed in this table. Each is one hand-written SPICE subcircuit.
 
 ## 2 Results
 
-@RESULTS@
+Every figure below comes from the schematic (no block is drawn yet) and from one run,
+named in the last column. Run A is .ci/run on a clean clone of commit 7bdfcbd on
+2026-12-23, whose sign-off took 1159 s of wall time on 8 cores for 24 converter runs,
+120 mismatch samples, one power run and 27 short block runs. Run B is
+`signoff sim signoff/alars.toml converter --corner tt` on the next commit, which only
+changed how the bench counts CPU time.
+
+The binding rows of the specification are listed in this table, worst case over the
+corners tt, ss_cold and ff_hot unless a corner is named.
+
+| row | limit | result | where | run |
+|---|---|---|---|---|
+| eight-point error, whole chain | 1.5 LSB | 0.73 LSB (0 at tt and ss_cold) | ff_hot, schematic | A |
+| conversion at typical | 1.5 LSB | 0 LSB | tt, schematic | A |
+| gain error | ±1 %FS | −0.20 %FS (0 at tt and ss_cold) | ff_hot | A |
+| first valid code after enable | 80 cycles | 73 cycles | every corner | A |
+| power from both supplies | 280 uW | 141.9 uW | tt | A |
+| amplifier offset before calibration, 20 samples | ±64 LSB | −39.4 to +23.2 LSB | ss_cold | A |
+| comparator offset before calibration, 20 samples | ±64 LSB | −3.3 to +18.4 LSB | ff_hot | A |
+| subtractor loop phase margin | 55 deg | 78.9 deg | ff_hot | A |
+| hold buffer loop phase margin | 55 deg | 77.2 deg | tt | A |
+| bias start-up | 50 us | 0.46 us | ss_cold | A |
+| controller bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | A |
+| hold droop at 105 C (stretch) | 0.5 LSB | 0.10 LSB | ff_hot | A |
+| SNDR, model agreement, flow, INL (stretch) | | not built yet | | |
+
+The rows that the project added from its design review are listed in this table.
+
+| row | limit | result | where | run |
+|---|---|---|---|---|
+| calibration against conversion path gain (DR-1) | ±0.2 % | −0.11 to +0.14 % | ff_hot | A |
+| subtractor nonlinearity, 0.075 to 1.125 V (DR-2) | 0.1 LSB | 0.057 LSB | ff_hot | A |
+| buffer nonlinearity, 0.075 to 1.125 V (DR-2) | 0.1 LSB | 0.005 LSB | ff_hot | A |
+| hold track error after two cycles (DR-3) | 0.05 LSB | 0.048 LSB | ff_hot | A |
+| ladder MSB step error (DR-9) | ±0.3 LSB | −0.048 LSB | ss_cold | A |
+| ladder INL (DR-9) | 0.3 LSB | 0.12 LSB | ss_cold | A |
+| ladder level of register 0 and 1023 (DR-12) | 0.4 to 0.6, 1022.5 to 1024.5 LSB | 0.43, 1023.47 LSB | ss_cold | A |
+| ladder settling to 0.05 LSB | 2000 ns | 284 ns | ss_cold | A |
+| comparator threshold change, 0.225 to 0.975 V, 20 samples | ±1 LSB | −0.17 LSB | tt | A |
+| comparator threshold bow at 0.6 V, 20 samples | ±0.25 LSB | 0.039 LSB | tt | A |
+
+Each converter run, one bridge setting from power-up to the first valid code, simulates
+343 kit devices over 76 clock cycles in about 37,000 time points and took 93 to 98 s of
+CPU time in run B. The power bench adds the synthesised controller alone, 426 cells and
+4,251 devices, over 14 cycles at 240 kHz after a fast-clocked start. Its power is 1.95 uW
+of the 141.9 uW, and the analog supply takes 139.9 uW.
 
 ## 3 Building and testing
 
