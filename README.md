@@ -56,10 +56,10 @@ The blocks are listed in this table. Each is one hand-written SPICE subcircuit.
 
 Every figure below comes from the schematic (no block is drawn yet) and from one run,
 named in the last column. Run A is .ci/run on a clean clone of commit 7bdfcbd on
-2026-12-23, whose sign-off took 1159 s of wall time on 8 cores for 24 converter runs,
-120 mismatch samples, one power run and 27 short block runs. Run B is
-`signoff sim signoff/alars.toml converter --corner tt` on the next commit, which only
-changed how the bench counts CPU time.
+2026-12-23, which took 1159 s of wall time on 8 cores for the build, the tests, 24 converter runs,
+120 mismatch samples, one power run, 22 short block and logic runs, and the fault
+runs. Run B is `signoff sim signoff/alars.toml converter --corner tt` on the working
+tree of commit 9320b5d, whose circuits are those of run A.
 
 The binding rows of the specification are listed in this table, worst case over the
 corners tt, ss_cold and ff_hot unless a corner is named.
