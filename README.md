@@ -97,7 +97,9 @@ The rows that the project added from its design review are listed in this table.
 
 Each converter run, one bridge setting from power-up to the first valid code, simulates
 343 kit devices over 76 clock cycles in about 37,000 time points and took 93 to 98 s of
-CPU time in run B. The power bench adds the synthesised controller alone, 426 cells and
+CPU time in run B. Run C, .ci/run on a clean clone of commit 9320b5d, gave the same
+figures as run A in 1009 s of wall time, and there, with every core shared, the same
+runs took 134 to 142 s of CPU time each. The power bench adds the synthesised controller alone, 426 cells and
 4,251 devices, over 14 cycles at 240 kHz after a fast-clocked start. Its power is 1.95 uW
 of the 141.9 uW, and the analog supply takes 139.9 uW.
 
