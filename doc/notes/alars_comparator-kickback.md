@@ -13,3 +13,5 @@ fell to 5 LSB and the nominal span and bow to under 0.05 LSB.
 
 Tying the pair's n-well to its source was also tried and made the span worse,
 because the well capacitance loads the source node and enlarges its jump.
+
+Run: the figures above come from `signoff sim` runs of the named benches on 2026-12-23, made while the block was designed.

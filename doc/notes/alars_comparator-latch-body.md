@@ -16,3 +16,5 @@ ff_hot to spans within 0.17 LSB. At ss_cold one sample still showed a span of
 of -0.17 LSB and a bow of -0.02 LSB, and its decision time fell from 57 ns to
 53 ns. Tying the input pair's n-well to its source, a longer input pair and a
 doubled tail current were also tried on that sample and were all worse.
+
+Run: the figures above come from `signoff sim` runs of the named benches on 2026-12-23, made while the block was designed.

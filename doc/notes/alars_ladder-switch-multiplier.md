@@ -9,3 +9,5 @@ halve from d9 down so that each leg keeps the binary ratio of switch to leg
 resistance. The PMOS and NMOS of each leg are sized for equal resistance at tt,
 and the fixed half-LSB leg was lengthened until code 0 read 0.5 LSB. The same
 bench now gives an MSB DNL of -0.01 LSB and an INL of 0.07 LSB at tt.
+
+Run: the figures above come from `signoff sim` runs of the named benches on 2026-12-23, made while the block was designed.

@@ -8,3 +8,5 @@ folding nodes to 0.48 V. The loop gain at vamp = 0.075 V dropped to 100.
 The sinks were widened (Vdsat 0.11 V at tt) and the cascode bias diode was resized so that
 the folding nodes sit at 0.13 V (ss_cold) to 0.26 V (ff_hot). The cascodes were lengthened
 to L = 2. amp_transfer at ff_hot shows the fix (sub_nonlin_lsb 0.057).
+
+Run: the figures above come from `signoff sim` runs of the named benches on 2026-12-23, made while the block was designed.

@@ -11,3 +11,5 @@ a loaded open-loop gain near 7000, too little to hide that drop. Longer input de
 
 The first stage is now a folded cascode with a long-channel PMOS mirror load, which gives
 105 dB unloaded. amp_transfer now reads 0.019 LSB at tt and 0.057 LSB at ff_hot.
+
+Run: the figures above come from `signoff sim` runs of the named benches on 2026-12-23, made while the block was designed.

@@ -8,3 +8,5 @@ The resistor is now 17 kohm, about 2/gm6, which moves the zero into the left hal
 The Miller capacitor was cut from 3.2 pF to 2.3 pF at the same time to restore the
 subtractor bandwidth at ss_cold. buffer_loop now reads 77 to 81 deg and diffamp_loop
 79 to 81 deg over the three corners.
+
+Run: the figures above come from `signoff sim` runs of the named benches on 2026-12-23, made while the block was designed.

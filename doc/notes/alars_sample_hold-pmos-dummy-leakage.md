@@ -9,3 +9,5 @@ The PMOS dummy was removed. Over the signal range the PMOS of the track switch c
 almost no channel charge (it turns on only near 1.1 V), so the NMOS dummy alone cancels
 the injection. sh_droop now reads about 0.1 LSB, set by NMOS junction leakage at the
 1.125 V level.
+
+Run: the figures above come from `signoff sim` runs of the named benches on 2026-12-23, made while the block was designed.

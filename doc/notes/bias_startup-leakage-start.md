@@ -8,3 +8,5 @@ The fault stays in the configuration as a listed miss. The start-up circuit itse
 sound (0.28 to 0.46 us with xs3 in place), but no row tells a working start-up device
 from leakage. A start-up figure measured with the leakage start suppressed, or at the
 slowest supply ramp, would separate the two.
+
+Run: the figures above come from `signoff sim` runs of the named benches on 2026-12-23, made while the block was designed.

@@ -7,3 +7,5 @@ the end of the run, which is the ringing of trapezoidal integration on a stiff n
 and not a circuit oscillation, so the last point lay 5 % from its neighbours. The
 bench now integrates with Gear's method and reads 0.46 us at ss_cold with either
 tolerance.
+
+Run: the figures above come from `signoff sim` runs of the named benches on 2026-12-23, made while the block was designed.

@@ -13,3 +13,5 @@ and a change of level moved the next threshold by up to 0.1 LSB, which showed as
 a bow that the comparator does not have. Each level now starts with one cycle
 whose decision is not used, and swapping the order of the two outer levels then
 changes their thresholds by less than 0.01 LSB.
+
+Run: the figures above come from `signoff sim` runs of the named benches on 2026-12-23, made while the block was designed.
