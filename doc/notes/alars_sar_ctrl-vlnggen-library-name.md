@@ -9,5 +9,3 @@ controller sources end in `.sv`, so the name came out empty. The Makefile target
 `cosim` now links the wrapper into build/cosim as `alars_sar_ctrl_cosim.v` and passes
 that link, which Verilator still reads as SystemVerilog. `make cosim-smoke` loads the
 library and converts from reset release.
-
-Run: the figures above come from `signoff sim` runs of the named benches on 2026-12-23, made while the block was designed.
