@@ -121,18 +121,25 @@ def run_setting(code, folder, header, cells, parents, vccd, extra=""):
     }.items():
         deck = deck.replace(key, value)
     (folder / "run.sp").write_text(deck)
-    # CPU time of the ngspice process alone, since runs share the cores with others
+    return run_deck(folder, f"setting {code}")
+
+
+def run_deck(folder, label, seconds=RUN_SECONDS):
+    """Runs folder/run.sp in ngspice and returns its printed figures.
+
+    The CPU time of the ngspice process alone goes in as 'seconds', since runs
+    share the cores with others.
+    """
     with open(folder / "run.log", "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file,
                                    stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        timer = threading.Timer(RUN_SECONDS, process.kill)
+        timer = threading.Timer(seconds, process.kill)
         timer.start()
         _, status, usage = os.wait4(process.pid, 0)
         timer.cancel()
-    returncode = os.waitstatus_to_exitcode(status)
     log = (folder / "run.log").read_text()
-    if returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
-        raise RuntimeError(f"setting {code}: ngspice failed, see {folder / 'run.log'}")
+    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
+        raise RuntimeError(f"{label}: ngspice failed, see {folder / 'run.log'}")
     values = {name.lower(): float(number) for name, number in MEASURE.findall(log)}
     values["seconds"] = usage.ru_utime + usage.ru_stime
     return values

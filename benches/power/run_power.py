@@ -14,7 +14,6 @@ Bridge and reference currents are left out, as the power row states.
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -106,12 +105,9 @@ def controller_power(work, header, vccd):
         ".end",
     ]) + "\n"
     (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=SECONDS)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    values = {name.lower(): float(number) for name, number in run_converter.MEASURE.findall(log)}
-    if result.returncode != 0 or "controller_i_vccd" not in values:
-        raise RuntimeError(f"controller run failed, see {folder / 'run.log'}")
+    values = run_converter.run_deck(folder, "controller run", SECONDS)
+    if "controller_i_vccd" not in values:
+        raise RuntimeError(f"controller run gave no controller_i_vccd, see {folder / 'run.log'}")
     devices = netlist.device_count([(folder / "cells.spice").read_text()], "alars_sar_ctrl")
     return -values["controller_i_vccd"] * vccd, devices, int(values.get("points", 0))
 
