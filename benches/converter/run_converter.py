@@ -16,7 +16,6 @@ import pathlib
 import re
 import subprocess
 import sys
-import threading
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -28,7 +27,6 @@ import netlist  # noqa: E402
 PARENTS = ["circuits/alars_top.sp"]
 COSIM = ROOT / "build/cosim/alars_sar_ctrl_cosim.so"
 TEMPLATE = HERE / "converter.sp"
-RUN_SECONDS = 600
 
 # Controller outputs in the wrapper's order (element 0 is the vector's MSB)
 DAC = [f"dac{bit}" for bit in range(9, -1, -1)]
@@ -124,19 +122,17 @@ def run_setting(code, folder, header, cells, parents, vccd, extra=""):
     return run_deck(folder, f"setting {code}")
 
 
-def run_deck(folder, label, seconds=RUN_SECONDS):
+def run_deck(folder, label):
     """Runs folder/run.sp in ngspice and returns its printed figures.
 
     The CPU time of the ngspice process alone goes in as 'seconds', since runs
-    share the cores with others.
+    share the cores with others. No clock limit is set here: the run ends when
+    its transient ends, and the bench's own time-out belongs to signoff.
     """
     with open(folder / "run.log", "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file,
                                    stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        timer = threading.Timer(seconds, process.kill)
-        timer.start()
         _, status, usage = os.wait4(process.pid, 0)
-        timer.cancel()
     log = (folder / "run.log").read_text()
     if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
         raise RuntimeError(f"{label}: ngspice failed, see {folder / 'run.log'}")
@@ -190,7 +186,7 @@ def main():
     devices = netlist.device_count([cells.read_text(), parents.read_text()], "alars_top")
     print(f"devices = {devices}")
 
-    workers = max(1, min(len(SETTINGS), int(os.environ.get("ALARS_WORKERS", os.cpu_count() or 1))))
+    workers = max(1, min(len(SETTINGS), int(os.environ.get("ALARS_WORKERS", len(os.sched_getaffinity(0))))))
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         futures = {code: pool.submit(run_setting, code, work / f"setting_{code}", header, cells, parents, vccd) for code in SETTINGS}
         results = {code: judge_run(code, future.result()) for code, future in futures.items()}

@@ -11,6 +11,7 @@ conversion, since the chain with the controller on transistors takes too long.
 Bridge and reference currents are left out, as the power row states.
 """
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -27,7 +28,6 @@ CONTROLLER = ROOT / "build/synth/alars_sar_ctrl.spice"
 SETTING = 558
 FAST_CYCLES = 24
 CONVERT_CYCLES = 14
-SECONDS = 1500
 
 
 def chain_power(work, header, cells, vdd, vccd):
@@ -105,7 +105,7 @@ def controller_power(work, header, vccd):
         ".end",
     ]) + "\n"
     (folder / "run.sp").write_text(deck)
-    values = run_converter.run_deck(folder, "controller run", SECONDS)
+    values = run_converter.run_deck(folder, "controller run")
     if "controller_i_vccd" not in values:
         raise RuntimeError(f"controller run gave no controller_i_vccd, see {folder / 'run.log'}")
     devices = netlist.device_count([(folder / "cells.spice").read_text()], "alars_sar_ctrl")
@@ -121,8 +121,12 @@ def main():
     if not CONTROLLER.exists():
         sys.exit(f"missing {CONTROLLER}: run make synth")
 
-    analog_uw, drivers_uw, chain = chain_power(work, header, cells, vdd, vccd)
-    controller_uw, devices, points = controller_power(work, header, vccd)
+    # the two parts share nothing, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        chain_part = pool.submit(chain_power, work, header, cells, vdd, vccd)
+        controller_part = pool.submit(controller_power, work, header, vccd)
+        analog_uw, drivers_uw, chain = chain_part.result()
+        controller_uw, devices, points = controller_part.result()
     analog_uw, drivers_uw, controller_uw = (value * 1e6 for value in (analog_uw, drivers_uw, controller_uw))
 
     print(f"chain_points = {int(chain.get('points', 0))}")
