@@ -99,7 +99,10 @@ Each converter run, one bridge setting from power-up to the first valid code, si
 343 kit devices over 76 clock cycles in about 37,000 time points and took 93 to 98 s of
 CPU time in run B. Run C, .ci/run on a clean clone of commit 9320b5d, gave the same
 figures as run A in 1009 s of wall time, and there, with every core shared, the same
-runs took 134 to 142 s of CPU time each. The power bench adds the synthesised controller alone, 426 cells and
+runs took 134 to 142 s of CPU time each. Run E, .ci/run on a clean clone of commit b1a4b21
+on 2026-12-24, gave the same figures as run A in 971 s of wall time, with the same count
+of runs; its 24 converter runs, all started together on the 8 cores, took 144 to 150 s of
+CPU time and 520 to 552 s of wall time each. The power bench adds the synthesised controller alone, 426 cells and
 4,251 devices, over 14 cycles at 240 kHz after a fast-clocked start. Its power is 1.95 uW
 of the 141.9 uW, and the analog supply takes 139.9 uW.
 
