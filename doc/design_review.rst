@@ -5,9 +5,10 @@ ALARS design review
 1 Review
 ========
 
-The plan was reviewed by reviewers who had no part in it and were given only the
-requirements and the plan. They worked concrete cases by hand at the worst corner and
-reported only faults that they could show. The table below lists each finding with the
+The findings are those of the design review of the ALARS plan, whose opening section
+says that three reviewers with no part in the plan read the specification and the plan
+and worked by reading and hand calculation, with no circuit simulated; this project did
+not take part in that review. The table below lists each finding with the
 failing case, its severity, the fix taken into the plan and the test or run that covers
 it. "Pending" means that the test belongs to a part not built yet, and the item stands
 in signoff/pending.
