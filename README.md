@@ -102,7 +102,9 @@ figures as run A in 1009 s of wall time, and there, with every core shared, the 
 runs took 134 to 142 s of CPU time each. Run E, .ci/run on a clean clone of commit b1a4b21
 on 2026-12-24, gave the same figures as run A in 971 s of wall time, with the same count
 of runs; its 24 converter runs, all started together on the 8 cores, took 144 to 150 s of
-CPU time and 520 to 552 s of wall time each. The power bench adds the synthesised controller alone, 426 cells and
+CPU time and 520 to 552 s of wall time each. Run F, .ci/run on a clean clone of commit
+634b335 on 2026-12-24, gave the same figures again in 927 s of wall time, its converter
+runs taking 132 to 139 s of CPU time and 448 to 511 s of wall time each. The power bench adds the synthesised controller alone, 426 cells and
 4,251 devices, over 14 cycles at 240 kHz after a fast-clocked start. Its power is 1.95 uW
 of the 141.9 uW, and the analog supply takes 139.9 uW.
 
