@@ -6,8 +6,9 @@ ALARS ladder DC levels and settling
 .include $ROOT/benches/alars_params.sp
 .include $ROOT/circuits/alars_ladder.sp
 .include $ROOT/circuits/alars_comparator.sp
+.include $ROOT/circuits/alars_level_up.sp
+.include $ROOT/circuits/alars_bias.sp
 
-.param tstep = 4u
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -20,10 +21,10 @@ rref  vrefs vref 2
 * ------------------------------------------------------------------------------
 * Code to bits
 * ------------------------------------------------------------------------------
-* In DC the code comes from vcode. In transient the PWL steps through
-* 0, 512, 1023, 512, 511, 512 every tstep with 2 ns edges.
-vcode code 0 dc 0 pwl(0 0 {tstep} 0 {tstep+2n} 512 {2*tstep} 512 {2*tstep+2n} 1023
-+ {3*tstep} 1023 {3*tstep+2n} 512 {4*tstep} 512 {4*tstep+2n} 511 {5*tstep} 511 {5*tstep+2n} 512)
+* In DC the code comes from vcode. In transient the code steps through
+* 0, 512, 1023, 512, 511, 512 on the rising clock edges, as the controller sets it.
+vcode code 0 dc 0 pwl(0 0 {tclk} 0 {tclk+2n} 512 {2*tclk} 512 {2*tclk+2n} 1023
++ {3*tclk} 1023 {3*tclk+2n} 512 {4*tclk} 512 {4*tclk+2n} 511 {5*tclk} 511 {5*tclk+2n} 512)
 bb9 s9 0 v = {vccd}*(floor((v(code)+0.5)/512) - 2*floor((v(code)+0.5)/1024))
 bb8 s8 0 v = {vccd}*(floor((v(code)+0.5)/256) - 2*floor((v(code)+0.5)/512))
 bb7 s7 0 v = {vccd}*(floor((v(code)+0.5)/128) - 2*floor((v(code)+0.5)/256))
@@ -52,20 +53,25 @@ rd0 s0 d0 100
 * ------------------------------------------------------------------------------
 xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdac vref vccd 0 alars_ladder
 
-* The comparator sits in reset with its other input at mid-scale.
+* The comparator evaluates in the low half of every clock cycle, as in a bit
+* trial, with its other input at mid-scale behind the buffer's output resistance.
 vinp  inps 0 {vmid}
 rinp  inps inp 2k
-vclk  clks 0 0
-vclkb clkbs 0 {vdd}
-rclk  clks  clk  {rsrc}
-rclkb clkbs clkb {rsrc}
-ibias ib 0 2u
+vck   cks 0 pulse(0 {vccd} {tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+rck   cks ck {rsrc}
+xup   ck clk clkb vccd vdda 0 alars_level_up
+cwck  clk  0 20f   $ estimated wire load
+cwckb clkb 0 20f   $ estimated wire load
+xbias isub ibuf ib vdda 0 alars_bias
+visub vdda isub 0   $ op-amp sinks return to vdda
+vibuf vdda ibuf 0
 xcmp inp vdac clk clkb out ib vdda 0 alars_comparator
 
 * ------------------------------------------------------------------------------
 * Analyses
 * ------------------------------------------------------------------------------
-.csparam lsbc = {lsb}
+.csparam lsbc  = {lsb}
+.csparam tclkc = {tclk}
 
 .control
 set noaskquit
@@ -90,23 +96,34 @@ echo "code1023_lsb = $&code1023_lsb"
 echo "dnl_msb_lsb = $&dnl_msb_lsb"
 echo "inl_lsb = $&inl_lsb"
 
-* Settling after the MSB transitions, against the static level of code 512
+* Settling after the MSB transitions, against the static level of code 512,
+* from the rising edge to the start of evaluation half a cycle later. The kick is
+* the largest departure from that level while the comparator evaluates.
 let tol = 0.05*lsbv
+let tstop = 6*tclkc
 set final = "$&v512"
 set tol = "$&tol"
-tran 2n 24u
+tran 2n $&tstop
+let lsbv = lsbc
+let tc = tclkc
 let err = abs(v(vdac) - $final)
-meas tran tlast1 when err=$tol cross=last from=4u  to=8u
-meas tran tlast3 when err=$tol cross=last from=12u to=16u
-meas tran tlast5 when err=$tol cross=last from=20u to=24u
-let settle_ns = 1e9*(tlast1 - 4u)
-if tlast3 - 12u > settle_ns/1e9
-  let settle_ns = 1e9*(tlast3 - 12u)
-end
-if tlast5 - 20u > settle_ns/1e9
-  let settle_ns = 1e9*(tlast5 - 20u)
+let settle_ns = 0
+let kick_lsb = 0
+foreach k 1 3 5
+  let tstart = $k*tc
+  let teval = tstart + tc/2
+  let tnext = tstart + tc
+  meas tran tlast when err=$tol cross=last from=$&tstart to=$&teval
+  meas tran kick max err from=$&teval to=$&tnext
+  if (tlast - tstart)*1e9 > settle_ns
+    let settle_ns = (tlast - tstart)*1e9
+  end
+  if kick/lsbv > kick_lsb
+    let kick_lsb = kick/lsbv
+  end
 end
 echo "settle_ns = $&settle_ns"
+echo "kick_lsb = $&kick_lsb"
 .endc
 
 .end

@@ -1,24 +1,28 @@
 * ==============================================================================
 * alars_ladder.sp    10-bit R-2R ladder with half-LSB stage
 * ==============================================================================
-* Every resistor is one unit of res_high_po_2p85, l=350 (about 40 kohm, 1000 um2,
-* mismatch sigma 0.065 %). A 2R leg is two units in series.
+* Every leg unit is res_high_po_2p85 l=350 (about 40 kohm, 1000 um2, mismatch
+* sigma 0.065 %), and a 2R leg is two units in series. Every leg, the half-LSB and
+* termination legs too, ends in the same switch pair, so each leg is 2R + Ron and
+* the series units are drawn 0.2 um longer to carry Ron/2. The weights then stay
+* binary whatever the code (ladder_dc at ss_cold: MSB step error +0.007 LSB and INL
+* 0.036 LSB, against -0.048 and 0.120 with switches halved from the MSB down).
 
 .subckt alars_ladder d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdac vref vccd vss
 
 * ------------------------------------------------------------------------------
 * Series units
 * ------------------------------------------------------------------------------
-xrs0  a0 a1   vss sky130_fd_pr__res_high_po_2p85 l=350
-xrs1  a1 a2   vss sky130_fd_pr__res_high_po_2p85 l=350
-xrs2  a2 a3   vss sky130_fd_pr__res_high_po_2p85 l=350
-xrs3  a3 a4   vss sky130_fd_pr__res_high_po_2p85 l=350
-xrs4  a4 a5   vss sky130_fd_pr__res_high_po_2p85 l=350
-xrs5  a5 a6   vss sky130_fd_pr__res_high_po_2p85 l=350
-xrs6  a6 a7   vss sky130_fd_pr__res_high_po_2p85 l=350
-xrs7  a7 a8   vss sky130_fd_pr__res_high_po_2p85 l=350
-xrs8  a8 a9   vss sky130_fd_pr__res_high_po_2p85 l=350
-xrs9  a9 vdac vss sky130_fd_pr__res_high_po_2p85 l=350
+xrs0  a0 a1   vss sky130_fd_pr__res_high_po_2p85 l=350.2   $ R + Ron/2 of the switch at tt
+xrs1  a1 a2   vss sky130_fd_pr__res_high_po_2p85 l=350.2
+xrs2  a2 a3   vss sky130_fd_pr__res_high_po_2p85 l=350.2
+xrs3  a3 a4   vss sky130_fd_pr__res_high_po_2p85 l=350.2
+xrs4  a4 a5   vss sky130_fd_pr__res_high_po_2p85 l=350.2
+xrs5  a5 a6   vss sky130_fd_pr__res_high_po_2p85 l=350.2
+xrs6  a6 a7   vss sky130_fd_pr__res_high_po_2p85 l=350.2
+xrs7  a7 a8   vss sky130_fd_pr__res_high_po_2p85 l=350.2
+xrs8  a8 a9   vss sky130_fd_pr__res_high_po_2p85 l=350.2
+xrs9  a9 vdac vss sky130_fd_pr__res_high_po_2p85 l=350.2
 
 * ------------------------------------------------------------------------------
 * Leg units (2R), node a0 carries the termination and the half-LSB leg
@@ -51,57 +55,55 @@ xr9b  m9   l9   vss sky130_fd_pr__res_high_po_2p85 l=350
 * ------------------------------------------------------------------------------
 * Bit inverters on vccd
 * ------------------------------------------------------------------------------
-xip9 b9 d9 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 5 ns into the MSB leg gates
+xip9 b9 d9 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 5 ns into one switch pair's gates
 xin9 b9 d9 vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xip8 b8 d8 vccd vccd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half the MSB load
-xin8 b8 d8 vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xip7 b7 d7 vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small leg gates from here down
-xin7 b7 d7 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xip6 b6 d6 vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin6 b6 d6 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xip5 b5 d5 vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin5 b5 d5 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xip4 b4 d4 vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin4 b4 d4 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xip3 b3 d3 vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin3 b3 d3 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xip2 b2 d2 vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin2 b2 d2 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xip1 b1 d1 vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin1 b1 d1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xip0 b0 d0 vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin0 b0 d0 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xip8 b8 d8 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin8 b8 d8 vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xip7 b7 d7 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin7 b7 d7 vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xip6 b6 d6 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin6 b6 d6 vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xip5 b5 d5 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin5 b5 d5 vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xip4 b4 d4 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin4 b4 d4 vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xip3 b3 d3 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin3 b3 d3 vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xip2 b2 d2 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin2 b2 d2 vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xip1 b1 d1 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin1 b1 d1 vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xip0 b0 d0 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin0 b0 d0 vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
-* Leg switches on vref
+* Leg switches
 * ------------------------------------------------------------------------------
-* Switch widths halve from the MSB down, so each leg keeps the same ratio of
-* switch to leg resistance as seen from the output and the weights stay binary.
 * PMOS n-wells sit at vref to keep the body effect off the threshold.
-xsp9  l9  b9   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144  l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5   $ Ron_P + Ron_N under R/300 at ss_cold
-xsn9  l9  b9   vss  vss  sky130_fd_pr__nfet_01v8      w=16   l=0.15 nf=4  ad=2.32 as=3.48 pd=17.16 ps=25.74   $ Ron_N equal to Ron_P at tt
-xsp8  l8  b8   vref vref sky130_fd_pr__pfet_01v8_lvt  w=72   l=0.35 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06   $ half of d9, so each leg keeps the binary ratio
-xsn8  l8  b8   vss  vss  sky130_fd_pr__nfet_01v8      w=8    l=0.15 nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.16
-xsp7  l7  b7   vref vref sky130_fd_pr__pfet_01v8_lvt  w=36   l=0.35 nf=6  ad=5.22 as=6.96 pd=37.74 ps=50.32
-xsn7  l7  b7   vss  vss  sky130_fd_pr__nfet_01v8      w=4    l=0.15       ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp6  l6  b6   vref vref sky130_fd_pr__pfet_01v8_lvt  w=18   l=0.35 nf=3  ad=3.48 as=3.48 pd=25.16 ps=25.16
-xsn6  l6  b6   vss  vss  sky130_fd_pr__nfet_01v8      w=2    l=0.15       ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsp5  l5  b5   vref vref sky130_fd_pr__pfet_01v8_lvt  w=9    l=0.35 nf=2  ad=1.305 as=2.61 pd=9.58 ps=19.16
-xsn5  l5  b5   vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp4  l4  b4   vref vref sky130_fd_pr__pfet_01v8_lvt  w=4.5  l=0.35       ad=1.305 as=1.305 pd=9.58 ps=9.58
-xsn4  l4  b4   vss  vss  sky130_fd_pr__nfet_01v8      w=0.55 l=0.15       ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xsp3  l3  b3   vref vref sky130_fd_pr__pfet_01v8_lvt  w=2.25 l=0.35       ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xsn3  l3  b3   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.2        ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width, then longer
-xsp2  l2  b2   vref vref sky130_fd_pr__pfet_01v8_lvt  w=1.25 l=0.35       ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xsn2  l2  b2   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5        ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long to stay near Ron_P
-xsp1  l1  b1   vref vref sky130_fd_pr__pfet_01v8_lvt  w=0.6  l=0.35       ad=0.174 as=0.174 pd=1.78 ps=1.78
-xsn1  l1  b1   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=1          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsp0  l0  b0   vref vref sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.5        ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum width, then longer
-xsn0  l0  b0   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=2          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsph  lh  vss  vref vref sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.7          ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ half-LSB leg, always at vref, length sets code 0 to 0.5 LSB
-xsnh  lh  vss  vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=4          ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ always off
-xspt  lt  vccd vref vref sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1          ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ always off
-xsnt  lt  vccd vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=4          ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ termination to ground
+xsp9  l9  b9   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5   $ Ron_P + Ron_N under R/300 at ss_cold
+xsn9  l9  b9   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74   $ Ron_N equal to Ron_P at tt
+xsp8  l8  b8   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
+xsn8  l8  b8   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
+xsp7  l7  b7   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
+xsn7  l7  b7   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
+xsp6  l6  b6   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
+xsn6  l6  b6   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
+xsp5  l5  b5   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
+xsn5  l5  b5   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
+xsp4  l4  b4   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
+xsn4  l4  b4   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
+xsp3  l3  b3   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
+xsn3  l3  b3   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
+xsp2  l2  b2   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
+xsn2  l2  b2   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
+xsp1  l1  b1   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
+xsn1  l1  b1   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
+xsp0  l0  b0   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
+xsn0  l0  b0   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
+xsph  lh  vss  vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5   $ half-LSB leg, always at vref
+xsnh  lh  vss  vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74   $ always off
+xspt  lt  vccd vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5   $ always off
+xsnt  lt  vccd vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74   $ termination to ground
 
 * ------------------------------------------------------------------------------
 * Output capacitor
