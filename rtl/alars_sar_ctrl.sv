@@ -211,10 +211,11 @@ module alars_sar_ctrl (
   // ----------------------------------------------------------------------------
   // Mux release
   // ----------------------------------------------------------------------------
-  // The mux leaves calibration on the falling edge of the last calibration
-  // conversion's cycle 2, half a cycle after the hold opens, so that its switching
-  // does not disturb the held sample.
-  always_ff @(negedge clk or negedge rst_n) begin
+  // The mux leaves calibration on the rising edge that starts the last
+  // calibration conversion's cycle 3. The hold opened a cycle earlier, and the
+  // comparator is in reset for the high half that follows, so the switching
+  // neither disturbs the held sample nor meets the MSB decision.
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       cal_release <= 1'b0;
     else

@@ -117,7 +117,7 @@ module alars_sar_ctrl_tb;
     if (comp_clk !== 1'b0) comp_clk_errors++;
   end
 
-  // Mux release half a cycle after the hold opens
+  // Mux release on the rising edge a cycle after the hold opens
   realtime sample_fall = 0;
   int      release_errors  = 0;
   int      release_count   = 0;
@@ -125,8 +125,9 @@ module alars_sar_ctrl_tb;
   always @(negedge cal) begin
     if (cal_busy === 1'b1) begin
       release_count++;
-      if (clk !== 1'b0 || $realtime - sample_fall < HALF_PERIOD - 1.0
-                       || $realtime - sample_fall > HALF_PERIOD + 1.0)
+      if (clk !== 1'b1 || comp_clk !== 1'b0
+                       || $realtime - sample_fall < 2 * HALF_PERIOD - 1.0
+                       || $realtime - sample_fall > 2 * HALF_PERIOD + 1.0)
         release_errors++;
     end
   end
@@ -382,7 +383,7 @@ module alars_sar_ctrl_tb;
     // Edge and release monitors
     check(comp_clk_errors == 0, $sformatf("comparator clock high with clk high %0d times", comp_clk_errors));
     check(release_count > 0 && release_errors == 0,
-          $sformatf("mux release: %0d of %0d not half a cycle after the hold", release_errors, release_count));
+          $sformatf("mux release: %0d of %0d not on the rising edge a cycle after the hold", release_errors, release_count));
 
     // Summary
     $display("unknown_outputs = %0d", $countones(unknown_seen));
