@@ -1,19 +1,18 @@
-ALARS converter, one bridge setting from power-up
+ALARS converter chain from power-up
 * ==============================================================================
 * converter.sp    whole chain with the controller in d_cosim
 * ==============================================================================
-* run_converter.py fills the @...@ fields and runs one copy for each setting.
+* run_converter.py fills the @...@ fields; the converter runs one copy for each
+* setting, the chain mismatch and power benches their own copies.
 
 .include @HEADER@
 .include @CELLS@
 .include @PARENTS@
 .include @PARAMS@
 
-.param code_ideal = @CODE@
-.param delta      = {(code_ideal - 512)/8192}
 .param tramp      = 10u
 .param trelease   = {3*tramp/2}
-.param tstop      = {trelease + 76*tclk}
+.param tstop      = {trelease + @CYCLES@*tclk}
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -27,8 +26,7 @@ rref     vref_src vref 2
 * ------------------------------------------------------------------------------
 * Bench bridge, both halves with exactly 500 ohm source resistance
 * ------------------------------------------------------------------------------
-rtop_p   vref inp {rsrc/(0.5 + delta)}
-rbot_p   inp  0   {rsrc/(0.5 - delta)}
+@BRIDGE@
 rtop_n   vref inn {2*rsrc}
 rbot_n   inn  0   {2*rsrc}
 cbrd_p   inp  0   10p
@@ -71,8 +69,9 @@ let points = length(time)
 echo "points = $&points"
 let vccd_half = @VCCD_HALF@
 echo "vccd_half = $&vccd_half"
+let t_last = time[length(time) - 1]
+echo "t_last = $&t_last"
 meas tran t_en when v(en_a)=@VCCD_HALF@ rise=1
-meas tran t_valid when v(valid)=@VCCD_HALF@ rise=1
 @MEASURES@
 .endc
 .end

@@ -52,8 +52,12 @@ def errors_lsb(ideal, measured):
     return measured - (ZERO_CODE + slope * (ideal - ZERO_CODE))
 
 
-def eight_point_error_lsb(ideal, measured):
+def worst_error_lsb(ideal, measured):
     return float(np.max(np.abs(errors_lsb(ideal, measured))))
+
+
+def eight_point_error_lsb(ideal, measured):
+    return worst_error_lsb(ideal, measured)
 
 
 def parse_codes(text):

@@ -23,6 +23,7 @@ sys.path.insert(0, str(HERE))
 
 import linearity  # noqa: E402
 import netlist  # noqa: E402
+import readout  # noqa: E402
 
 PARENTS = ["circuits/alars_top.sp"]
 COSIM = ROOT / "build/cosim/alars_sar_ctrl_cosim.so"
@@ -57,6 +58,20 @@ TCLK = 1 / PARAMS["fclk"]
 # ------------------------------------------------------------------------------
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.IGNORECASE | re.MULTILINE)
 
+# Release to the end of a converter run; the first valid code comes at 73
+CONVERTER_CYCLES = 76
+CALIBRATIONS = 4
+ANALOG_NODES = ["vref", "xtop.vsh", "xtop.vdac"]
+
+
+def divider_lines(code):
+    """Sense half of the bench bridge as a divider from vref, exactly 500 ohm."""
+    return "\n".join([
+        f".param delta = {(code - 512) / 8192:.10g}",
+        "rtop_p   vref inp {rsrc/(0.5 + delta)}",
+        "rbot_p   inp  0   {rsrc/(0.5 - delta)}",
+    ])
+
 
 def cosim_lines(vccd):
     """Bridges and the d_cosim instance.
@@ -76,41 +91,45 @@ def cosim_lines(vccd):
     ])
 
 
-def measure_lines(vccd):
-    """Code at the first valid strobe, and the raw result of the first five conversions.
+def measure_lines(vccd, conversions, strobes):
+    """Each conversion's bit-0 cycle, and the code at each valid strobe.
 
     A conversion starts where sample falls. Its last bit cycle (cycle 11) begins
     nine cycles later: the ladder then holds every decided bit with bit 0 on
     trial, and the comparator's decision on bit 0 stands at the end of the cycle.
+    The held, ladder and reference levels are read 50 ns before the clock falls
+    for that decision, ahead of the d_cosim and driver delays of the comparator's
+    clock.
     """
-    lines = ["let t_code = t_valid + 100n"]
-    lines += [f"meas tran {name} find v({name}) at=$&t_code" for name in CODE + ["overflow"]]
-    for index in range(5):
+    lines = []
+    for index in range(conversions):
         lines.append(f"meas tran t_sample{index} when v(sample)={vccd / 2:.4f} fall={index + 1}")
         lines.append(f"let t_probe = t_sample{index} + {9.25 * TCLK:.6e}")
         lines += [f"meas tran {name}_r{index} find v({name}) at=$&t_probe" for name in DAC]
+        lines.append(f"let t_probe = t_sample{index} + {9.5 * TCLK - 50e-9:.6e}")
+        lines.append(f"meas tran vsh_r{index} find v(xtop.vsh) at=$&t_probe")
+        lines.append(f"meas tran vdac_r{index} find v(xtop.vdac) at=$&t_probe")
+        lines.append(f"meas tran vref_r{index} find v(vref) at=$&t_probe")
         lines.append(f"let t_probe = t_sample{index} + {9.9 * TCLK:.6e}")
         lines.append(f"meas tran cmp_r{index} find v(cmp) at=$&t_probe")
+    for index in range(strobes):
+        lines.append(f"meas tran t_valid{index} when v(valid)={vccd / 2:.4f} rise={index + 1}")
+        lines.append(f"let t_code = t_valid{index} + 100n")
+        lines += [f"meas tran {name}_v{index} find v({name}) at=$&t_code" for name in CODE + ["overflow"]]
     return "\n".join(lines)
 
 
-def raw_code(values, index):
-    """Raw code of conversion index: the ladder register after bit 0, plus one."""
-    trial = bits(values, "dac", 10, f"_r{index}")
-    decision = values[f"cmp_r{index}"] > values["vccd_half"]
-    register = (trial & ~1) | int(decision)
-    return min(register + 1, 1023)
-
-
-def run_setting(code, folder, header, cells, parents, vccd, extra=""):
+def run_chain(folder, label, header, cells, parents, vccd, bridge, cycles, conversions, strobes, extra="", saves=()):
+    """Writes the template with its fields filled and runs it."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = TEMPLATE.read_text()
     for key, value in {
         "@COSIM_LINES@": cosim_lines(vccd),
-        "@MEASURES@": measure_lines(vccd) + "\n" + extra,
-        "@SAVES@": " ".join(["en_a", "clk_a", "cmp", "vdda#branch", "vccd#branch"] + OUTPUTS),
+        "@MEASURES@": measure_lines(vccd, conversions, strobes) + "\n" + extra,
+        "@SAVES@": " ".join(["en_a", "clk_a", "cmp", "vdda#branch", "vccd#branch"] + OUTPUTS + ANALOG_NODES + list(saves)),
         "@VCCD_HALF@": f"{vccd / 2:.4f}",
-        "@CODE@": str(code),
+        "@BRIDGE@": bridge,
+        "@CYCLES@": str(cycles),
         "@HEADER@": str(header),
         "@CELLS@": str(cells),
         "@PARENTS@": str(parents),
@@ -119,7 +138,13 @@ def run_setting(code, folder, header, cells, parents, vccd, extra=""):
     }.items():
         deck = deck.replace(key, value)
     (folder / "run.sp").write_text(deck)
-    return run_deck(folder, f"setting {code}")
+    return run_deck(folder, label)
+
+
+def run_setting(code, folder, header, cells, parents, vccd, extra="", saves=(), cycles=CONVERTER_CYCLES):
+    """One bridge setting from power-up to its first valid code."""
+    return run_chain(folder, f"setting {code}", header, cells, parents, vccd, divider_lines(code),
+                     cycles, CALIBRATIONS + 1, 1, extra, saves)
 
 
 def run_deck(folder, label):
@@ -141,6 +166,15 @@ def run_deck(folder, label):
     return values
 
 
+# ------------------------------------------------------------------------------
+# Reading a run
+# ------------------------------------------------------------------------------
+def measured(values, key, label):
+    if key not in values or not math.isfinite(values[key]):
+        raise RuntimeError(f"{label}: no {key} measured")
+    return values[key]
+
+
 def bits(values, prefix, count, time_suffix=""):
     word = 0
     for bit in range(count):
@@ -151,58 +185,120 @@ def bits(values, prefix, count, time_suffix=""):
     return word
 
 
-def judge_run(code, values):
-    for key in ("t_en", "t_valid", "vccd_half", "overflow"):
-        if key not in values or not math.isfinite(values[key]):
-            raise RuntimeError(f"setting {code}: no {key} measured")
-    raws = [raw_code(values, index) for index in range(5)]
-    result = {
-        "code": bits(values, "code", 10),
-        "overflow": values["overflow"] > values["vccd_half"],
-        "first_valid_cycles": math.ceil((values["t_valid"] - values["t_en"]) / TCLK - 0.25),
-        "calibration": raws[:4],
-        "raw": raws[4],
+def conversion(values, index, label):
+    """Ladder register with bit 0 on trial, raw code and levels at the bit-0 decision."""
+    trial = bits(values, "dac", 10, f"_r{index}")
+    decision = measured(values, f"cmp_r{index}", label) > values["vccd_half"]
+    register = (trial & ~1) | int(decision)
+    return {
+        "trial": trial,
+        "raw": min(register + 1, 1023),
+        "vsh": measured(values, f"vsh_r{index}", label),
+        "vdac": measured(values, f"vdac_r{index}", label),
+        "vref": measured(values, f"vref_r{index}", label),
+        "t_sample": measured(values, f"t_sample{index}", label),
+    }
+
+
+def strobe(values, index, label):
+    return {
+        "code": bits(values, "code", 10, f"_v{index}"),
+        "overflow": measured(values, f"overflow_v{index}", label) > values["vccd_half"],
+        "t_valid": measured(values, f"t_valid{index}", label),
+    }
+
+
+def judge_chain(values, label, conversions, strobes):
+    """Calibration codes, stored offset and each measured conversion of one run.
+
+    The stored offset follows the controller's rule from the four calibration
+    codes, and must agree with raw less code wherever a code is not clamped.
+    """
+    for key in ("t_en", "vccd_half"):
+        measured(values, key, label)
+    records = [conversion(values, index, label) for index in range(conversions)]
+    calibration = [record["raw"] for record in records[:CALIBRATIONS]]
+    offset = readout.stored_offset(calibration)
+    levels = [readout.analog_position(record["trial"], record["vsh"], record["vdac"], record["vref"] / 1024)
+              for record in records[:CALIBRATIONS]]
+    results = []
+    for index in range(strobes):
+        result = records[CALIBRATIONS + index] | strobe(values, index, label)
+        try:
+            readout.check_offset(offset, result["raw"], result["code"])
+        except readout.RecordError as error:
+            raise RuntimeError(f"{label}: {error}") from error
+        result["position"] = readout.analog_position(result["trial"], result["vsh"], result["vdac"], result["vref"] / 1024)
+        results.append(result)
+    first_valid = math.ceil((results[0]["t_valid"] - values["t_en"]) / TCLK - 0.25)
+    return {
+        "calibration": calibration,
+        "offset": offset,
+        "analog_offset": readout.analog_offset(levels),
+        "conversions": results,
+        "first_valid_cycles": first_valid,
         "points": int(values.get("points", 0)),
         "seconds": values["seconds"],
     }
-    # the controller keeps its offset inside; raw less code gives it back unless clamped
-    result["offset"] = result["raw"] - result["code"]
-    return result
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-def main():
+def bench_inputs():
+    """Folder, header, cells and core supply that signoff hands to a command bench."""
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/converter"))
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     vccd = float(os.environ["SIGNOFF_VCCD"])
     if not COSIM.exists():
         sys.exit(f"missing {COSIM}: run make cosim")
+    return work, header, cells, vccd
 
+
+def workers(runs):
+    return max(1, min(runs, int(os.environ.get("ALARS_WORKERS", len(os.sched_getaffinity(0))))))
+
+
+def main():
+    work, header, cells, vccd = bench_inputs()
     parents = work / "parents.spice"
     parents.write_text(netlist.build(PARENTS, cells))
     devices = netlist.device_count([cells.read_text(), parents.read_text()], "alars_top")
     print(f"devices = {devices}")
 
-    workers = max(1, min(len(SETTINGS), int(os.environ.get("ALARS_WORKERS", len(os.sched_getaffinity(0))))))
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+    with concurrent.futures.ThreadPoolExecutor(workers(len(SETTINGS))) as pool:
         futures = {code: pool.submit(run_setting, code, work / f"setting_{code}", header, cells, parents, vccd) for code in SETTINGS}
-        results = {code: judge_run(code, future.result()) for code, future in futures.items()}
+        results = {code: judge_chain(future.result(), f"setting {code}", CALIBRATIONS + 1, 1) for code, future in futures.items()}
 
+    # Codes
     for code in SETTINGS:
         result = results[code]
+        first = result["conversions"][0]
         calibration = " ".join(str(value) for value in result["calibration"])
-        print(f"# setting {code}: code {result['code']}, offset {result['offset']:+d}, "
-              f"overflow {int(result['overflow'])}, calibration codes {calibration}, "
+        print(f"# setting {code}: code {first['code']}, offset {result['offset']:+d}, "
+              f"overflow {int(first['overflow'])}, calibration codes {calibration}, "
               f"first valid {result['first_valid_cycles']} cycles, {result['points']} points, {result['seconds']:.0f} s of CPU")
-        print(f"code_{code} = {result['code']}")
+        print(f"code_{code} = {first['code']}")
         print(f"stored_offset_{code} = {result['offset']}")
 
-    measured = [results[code]["code"] for code in SETTINGS]
-    print(f"eight_point_error_lsb = {linearity.eight_point_error_lsb(SETTINGS, measured):.4f}")
-    print(f"gain_error_pct = {linearity.gain_error_pct(SETTINGS, measured):.4f}")
+    # Analog position at the bit-0 decision, less the stored offset and less the calibration level
+    positions = [results[code]["conversions"][0]["position"] for code in SETTINGS]
+    analog_errors = readout.analog_errors_lsb(SETTINGS, positions, [results[code]["offset"] for code in SETTINGS])
+    linearity_errors = readout.analog_errors_lsb(SETTINGS, positions, [results[code]["analog_offset"] for code in SETTINGS])
+    for code, position, error, linear in zip(SETTINGS, positions, analog_errors, linearity_errors):
+        first = results[code]["conversions"][0]
+        print(f"# setting {code}: vsh {first['vsh'] * 1e3:.3f} mV, vdac {first['vdac'] * 1e3:.3f} mV, "
+              f"trial register {first['trial']}, position {position:.3f} LSB, "
+              f"calibration level {results[code]['analog_offset']:+.3f} LSB")
+        print(f"analog_error_{code} = {error:.4f}")
+        print(f"analog_linearity_{code} = {linear:.4f}")
+
+    measured_codes = [results[code]["conversions"][0]["code"] for code in SETTINGS]
+    print(f"eight_point_error_lsb = {linearity.eight_point_error_lsb(SETTINGS, measured_codes):.4f}")
+    print(f"analog_error_lsb = {float(max(abs(error) for error in analog_errors)):.4f}")
+    print(f"analog_linearity_lsb = {float(max(abs(error) for error in linearity_errors)):.4f}")
+    print(f"gain_error_pct = {linearity.gain_error_pct(SETTINGS, measured_codes):.4f}")
     print(f"first_valid_cycles = {max(result['first_valid_cycles'] for result in results.values())}")
     print(f"time_points = {max(result['points'] for result in results.values())}")
     print(f"run_cpu_seconds = {max(result['seconds'] for result in results.values()):.1f}")
