@@ -12,6 +12,7 @@ Bridge and reference currents are left out, as the power row states.
 """
 
 import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -29,22 +30,53 @@ SETTING = 558
 FAST_CYCLES = 24
 CONVERT_CYCLES = 14
 
+# The chain runs 15 cycles past its first valid code at 73, so that one whole
+# conversion of 12 cycles is averaged with room for a slow corner.
+CHAIN_CYCLES = 88
+CONVERSION_CYCLES = 12
+
+
+class WindowError(RuntimeError):
+    """An averaging window that the transient does not cover."""
+
+
+def power_window(t_valid, tclk, t_last):
+    """One conversion from the first valid code, inside the transient."""
+    for name, value in (("first valid time", t_valid), ("clock period", tclk), ("end of the transient", t_last)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise WindowError(f"{name} {value!r} unusable")
+    start, end = t_valid, t_valid + CONVERSION_CYCLES * tclk
+    if end > t_last:
+        raise WindowError(f"power window {start * 1e6:.1f} to {end * 1e6:.1f} us passes the end of the "
+                          f"transient at {t_last * 1e6:.1f} us")
+    return start, end
+
 
 def chain_power(work, header, cells, vdd, vccd):
     parents = work / "parents.spice"
     parents.write_text(netlist.build(run_converter.PARENTS, cells))
     tclk = run_converter.TCLK
+    delta = (SETTING - 512) / 8192
+    rtop_p = run_converter.PARAMS["rsrc"] / (0.5 + delta)
+    rtop_n = 2 * run_converter.PARAMS["rsrc"]
+
+    # Reference load: the source's current less what the bridge's two top arms take
     extra = "\n".join([
-        f"let t_end = t_valid + {12 * tclk:.6e}",
-        "meas tran chain_i_vdda avg i(vdda) from=t_valid to=$&t_end",
-        "meas tran chain_i_vccd avg i(vccd) from=t_valid to=$&t_end",
+        f"let t_end = t_valid0 + {CONVERSION_CYCLES * tclk:.6e}",
+        "meas tran chain_i_vdda avg i(vdda) from=t_valid0 to=$&t_end",
+        "meas tran chain_i_vccd avg i(vccd) from=t_valid0 to=$&t_end",
+        f"let p_vref = v(vref) * (-i(vref) - (v(vref) - v(inp)) / {rtop_p:.6f} - (v(vref) - v(inn)) / {rtop_n:.6f})",
+        "meas tran chain_p_vref avg p_vref from=t_valid0 to=$&t_end",
     ])
-    values = run_converter.run_setting(SETTING, work / "chain", header, cells, parents, vccd, extra)
-    for key in ("chain_i_vdda", "chain_i_vccd"):
+    values = run_converter.run_setting(SETTING, work / "chain", header, cells, parents, vccd, extra,
+                                       saves=["vref#branch", "inp", "inn"], cycles=CHAIN_CYCLES)
+    for key in ("t_valid0", "t_last", "chain_i_vdda", "chain_i_vccd", "chain_p_vref"):
         if key not in values:
-            raise RuntimeError(f"chain run gave no {key}")
+            raise RuntimeError(f"chain run gave no {key}, see {work / 'chain/run.log'}")
+    power_window(values["t_valid0"], tclk, values["t_last"])
+
     # source currents flow out of the positive node, so they read negative
-    return -values["chain_i_vdda"] * vdd, -values["chain_i_vccd"] * vccd, values
+    return -values["chain_i_vdda"] * vdd, -values["chain_i_vccd"] * vccd, values["chain_p_vref"], values
 
 
 def clock_pwl(vccd, fast_cycles, fast_period, slow_cycles, slow_period, edge):
@@ -125,10 +157,17 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         chain_part = pool.submit(chain_power, work, header, cells, vdd, vccd)
         controller_part = pool.submit(controller_power, work, header, vccd)
-        analog_uw, drivers_uw, chain = chain_part.result()
+        try:
+            analog_uw, drivers_uw, vref_uw, chain = chain_part.result()
+        except WindowError as error:
+            sys.exit(f"power: {error}")
         controller_uw, devices, points = controller_part.result()
-    analog_uw, drivers_uw, controller_uw = (value * 1e6 for value in (analog_uw, drivers_uw, controller_uw))
+    analog_uw, drivers_uw, vref_uw, controller_uw = (value * 1e6 for value in (analog_uw, drivers_uw, vref_uw, controller_uw))
 
+    start, end = power_window(chain["t_valid0"], run_converter.TCLK, chain["t_last"])
+    print(f"# chain averaged from {start * 1e6:.2f} to {end * 1e6:.2f} us, transient ends at {chain['t_last'] * 1e6:.2f} us")
+    print("# reference load (ladder and subtractor divider), not part of total_uw")
+    print(f"vref_uw = {vref_uw:.2f}")
     print(f"chain_points = {int(chain.get('points', 0))}")
     print(f"controller_devices = {devices}")
     print(f"controller_points = {points}")
