@@ -118,13 +118,16 @@ failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller's d_cosim library with Verilator and its sky130_fd_sc_hd netlist with Yosys |
+| `make` | builds the controller's d_cosim library with Verilator, its sky130_fd_sc_hd netlist with Yosys, and the Python environment build/venv |
 | `make test` | the project's test command: pytest on the measurement code and the controller's logic check in Icarus |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
 | `make sim BENCH=ladder_dc CORNER=tt` | one bench at one corner while designing |
 
-CI runs .ci/run, which installs pytest, runs `make test` and then `signoff run` on each
-configuration, and prints signoff/pending.
+Each of these commands builds what it needs first. The Python environment is a venv made
+with the machine's python3 and its own packages, into which pip installs numpy and pytest
+where they are missing. The command benches run with that Python, which the sign-off
+configuration names. CI runs .ci/run, which checks for the tools, runs `make test` and
+`make signoff`, and prints signoff/pending.
 
 ## 4 Open items
 
