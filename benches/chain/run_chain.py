@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# run_chain.py    one calibration and three conversions per mismatch sample
+# ==============================================================================
+"""Chain mismatch bench: the whole chain with the sample's mismatch draw.
+
+One run from power-up calibrates once and converts 192, 512 and 832 in turn.
+signoff runs the command once for each sample and corner, and its header
+carries the sample's seed.
+"""
+
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT / "benches/converter"))
+
+import linearity  # noqa: E402
+import netlist  # noqa: E402
+import readout  # noqa: E402
+import run_converter  # noqa: E402
+
+SETTINGS = [192, 512, 832]
+TCLK = run_converter.TCLK
+
+# Clock edges fall at (n + 1/2) periods and the first valid code at 76.5, so the
+# holds of the three measured conversions open at 66.5, 78.5 and 90.5 periods.
+# The bridge steps a cycle after a hold opens, which leaves the subtractor nine
+# cycles and the track two to settle before the next hold.
+HOLD_PERIODS = [66.5, 78.5, 90.5]
+STEP_PERIODS = [67.5, 79.5]
+STEP_EDGE = 200e-9
+SETTLE_CYCLES = 8
+
+# Release to the end of the run: the third valid code comes at 97
+CHAIN_CYCLES = 98
+
+
+# ------------------------------------------------------------------------------
+# Bridge
+# ------------------------------------------------------------------------------
+def stepped_bridge_lines(settings):
+    """Sense half as its Thevenin source, v(vref)*(0.5 + d) behind 500 ohm, d stepped."""
+    deltas = [(code - 512) / 8192 for code in settings]
+    points = [(0.0, deltas[0])]
+    for period, delta in zip(STEP_PERIODS, deltas[1:]):
+        points += [(period * TCLK, points[-1][1]), (period * TCLK + STEP_EDGE, delta)]
+    pwl = " ".join(f"{time:.6e} {value:.10g}" for time, value in points)
+    return "\n".join([
+        f"vstep    step   0 pwl({pwl})",
+        "bsense   sense  0 v = v(vref) * (0.5 + v(step))",
+        "rth_p    sense  inp {rsrc}",
+    ])
+
+
+def check_steps(conversions, label):
+    """Each step falls after the previous hold opened and well before the next one."""
+    for index, period in enumerate(STEP_PERIODS):
+        step, previous, following = period * TCLK, conversions[index]["t_sample"], conversions[index + 1]["t_sample"]
+        if not previous < step or step + STEP_EDGE > following - SETTLE_CYCLES * TCLK:
+            raise RuntimeError(f"{label}: bridge step at {step * 1e6:.2f} us does not fall between the hold at "
+                               f"{previous * 1e6:.2f} us and {SETTLE_CYCLES} cycles before the hold at {following * 1e6:.2f} us")
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def main():
+    work, header, cells, vccd = run_converter.bench_inputs()
+    parents = work / "parents.spice"
+    parents.write_text(netlist.build(run_converter.PARENTS, cells))
+    label = "chain run"
+
+    calibrations = run_converter.CALIBRATIONS
+    values = run_converter.run_chain(work / "chain", label, header, cells, parents, vccd,
+                                     stepped_bridge_lines(SETTINGS), CHAIN_CYCLES,
+                                     calibrations + len(SETTINGS), len(SETTINGS))
+    result = run_converter.judge_chain(values, label, calibrations + len(SETTINGS), len(SETTINGS))
+    conversions = result["conversions"]
+    check_steps(conversions, label)
+
+    # Codes against the fitted line
+    codes = [conversion["code"] for conversion in conversions]
+    errors = linearity.errors_lsb(SETTINGS, codes)
+    positions = [conversion["position"] for conversion in conversions]
+    analog_errors = readout.analog_errors_lsb(SETTINGS, positions, [result["offset"]] * len(SETTINGS))
+    linearity_errors = readout.analog_errors_lsb(SETTINGS, positions, [result["analog_offset"]] * len(SETTINGS))
+
+    calibration = " ".join(str(code) for code in result["calibration"])
+    print(f"# calibration codes {calibration}, stored offset {result['offset']:+d}, "
+          f"calibration level {result['analog_offset']:+.3f} LSB, first valid {result['first_valid_cycles']} cycles, {result['points']} points, {result['seconds']:.0f} s of CPU")
+    for code, conversion, error, analog_error, linear in zip(SETTINGS, conversions, errors, analog_errors, linearity_errors):
+        print(f"# setting {code}: code {conversion['code']}, vsh {conversion['vsh'] * 1e3:.3f} mV, "
+              f"vdac {conversion['vdac'] * 1e3:.3f} mV, trial register {conversion['trial']}, "
+              f"position {conversion['position']:.3f} LSB")
+        print(f"code_{code} = {conversion['code']}")
+        print(f"cal_error_{code} = {error:.4f}")
+        print(f"analog_error_{code} = {analog_error:.4f}")
+        print(f"analog_linearity_{code} = {linear:.4f}")
+    for index, code in enumerate(result["calibration"]):
+        print(f"calibration_code{index} = {code}")
+    print(f"stored_offset = {result['offset']}")
+    print(f"cal_error_lsb = {linearity.worst_error_lsb(SETTINGS, codes):.4f}")
+    print(f"analog_error_lsb = {float(max(abs(error) for error in analog_errors)):.4f}")
+    print(f"analog_linearity_lsb = {float(max(abs(error) for error in linearity_errors)):.4f}")
+    print(f"first_valid_cycles = {result['first_valid_cycles']}")
+    print(f"time_points = {result['points']}")
+    print(f"run_cpu_seconds = {result['seconds']:.1f}")
+
+
+if __name__ == "__main__":
+    main()
