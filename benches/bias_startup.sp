@@ -1,53 +1,86 @@
-bias_startup: bias start-up from an all-zero supply ramp
+bias_startup: bias start-up on a slow supply ramp and from the zero-current state
 * ==============================================================================
-* bias_startup.sp    bias start-up time on a supply ramp
+* bias_startup.sp    bias start-up from the dead state
 * ==============================================================================
 .include $ROOT/circuits/alars_bias.sp
 .include $ROOT/circuits/alars_opamp.sp
 .include $ROOT/circuits/alars_comparator.sp
 .include $ROOT/benches/alars_params.sp
 
-.param tramp = 1u
+.param tramp = 1m
+.param tflat = 200u
 
 * ------------------------------------------------------------------------------
-* Supply ramp through a source resistance
+* Copy a: supply ramp of 1 ms through a source resistance
 * ------------------------------------------------------------------------------
-vsup   sup  0 pwl(0 0 1u 0 {1u + tramp} {vdd})
-rsup   sup  vdda 10
-vin    vin  0 pwl(0 0 1u 0 {1u + tramp} {vmid})
+* The ramp is slow so that its displacement current cannot lift the loop out
+* of the zero-current state in place of the start-up circuit.
+vsupa  supa   0 pwl(0 0 1u 0 {1u + tramp} {vdd})
+rsupa  supa   vddaa 10
+vina   vina   0 pwl(0 0 1u 0 {1u + tramp} {vmid})
+xbiasa ib_suba ib_bufa ib_cmpa vddaa 0 alars_bias
+vmsuba sub_ba ib_suba 0
+vmbufa buf_ba ib_bufa 0
+vmcmpa cmp_ba ib_cmpa 0
+xsuba  vina subouta subouta sub_ba vddaa 0 alars_opamp
+xbufa  vina bufouta bufouta buf_ba vddaa 0 alars_opamp
+xcmpa  vina vina 0 vddaa cmpa cmp_ba vddaa 0 alars_comparator
 
 * ------------------------------------------------------------------------------
-* Bias with its three consumers
+* Copy b: supply up, loop held at zero current until t = 0
 * ------------------------------------------------------------------------------
-xbias  ib_sub ib_buf ib_cmp vdda 0 alars_bias
-vmsub  sub_b  ib_sub 0
-vmbuf  buf_b  ib_buf 0
-vmcmp  cmp_b  ib_cmp 0
-xsub   vin subout subout sub_b vdda 0 alars_opamp
-xbuf   vin bufout bufout buf_b vdda 0 alars_opamp
-xcmp   vin vin 0 vdda cmp cmp_b vdda 0 alars_comparator
+* nb at ground and pb at the supply leave every mirror device off, the state
+* a beta multiplier keeps without its start-up circuit. pb at ground would turn
+* the mirror on and start any bias.
+vsupb  supb   0 {vdd}
+rsupb  supb   vddab 10
+vinb   vinb   0 {vmid}
+xbiasb ib_subb ib_bufb ib_cmpb vddab 0 alars_bias
+vmsubb sub_bb ib_subb 0
+vmbufb buf_bb ib_bufb 0
+vmcmpb cmp_bb ib_cmpb 0
+xsubb  vinb suboutb suboutb sub_bb vddab 0 alars_opamp
+xbufb  vinb bufoutb bufoutb buf_bb vddab 0 alars_opamp
+xcmpb  vinb vinb 0 vddab cmpb cmp_bb vddab 0 alars_comparator
+.ic v(vddab)={vdd} v(xbiasb.nb)=0 v(xbiasb.pb)={vdd}
 
 .options method=gear
 
+* ------------------------------------------------------------------------------
+* Start-up time of each copy
+* ------------------------------------------------------------------------------
+* A copy counts as started when each of its three output currents stays within
+* 5 % of its final value and that value is at least half of the nominal 2 uA.
+.csparam tstopc = {1u + tramp + tflat}
 .control
-save vdda vmsub#branch vmbuf#branch vmcmp#branch
-tran 20n 150u uic
-let vfinal = vdda[length(vdda) - 1]
+save vddaa vmsuba#branch vmbufa#branch vmcmpa#branch vmsubb#branch vmbufb#branch vmcmpb#branch
+let tstop = tstopc
+tran 50n $&tstop 0 200n uic
+let vfinal = vddaa[length(vddaa) - 1]
 let v90 = 0.9*vfinal
-meas tran t90 when v(vdda)=v90 rise=1
-let tstart = t90
-let tlast = 0
-foreach name vmsub vmbuf vmcmp
-  let ib = i($name)
-  let ifinal = ib[length(ib) - 1]
-  let outside = abs(ib - ifinal) gt 0.05*abs(ifinal)
-  let tout = vecmax(outside*time)
-  echo "$name: final $&ifinal A, last outside 5 % at $&tout s"
-  if tout > tlast
-    let tlast = tout
+meas tran t90 when v(vddaa)=v90 rise=1
+let tlast_a = 0
+let tlast_b = 0
+foreach copy a b
+  foreach name vmsub$copy vmbuf$copy vmcmp$copy
+    let ib = i($name)
+    let ifinal = ib[length(ib) - 1]
+    let outside = abs(ib - ifinal) gt 0.05*abs(ifinal)
+    let tout = vecmax(outside*time)
+    if abs(ifinal) < 1u
+      let tout = tstop
+    end
+    echo "$name: final $&ifinal A, last outside 5 % at $&tout s"
+    if tout > tlast_$copy
+      let tlast_$copy = tout
+    end
   end
 end
-let startup = max(tlast - tstart, 0)*1e6
+let startup_a = max(tlast_a - t90, 0)*1e6
+let startup_b = tlast_b*1e6
+let startup = max(startup_a, startup_b)
+echo "startup_ramp_us = $&startup_a"
+echo "startup_held_us = $&startup_b"
 echo "startup_us = $&startup"
 .endc
 .end
