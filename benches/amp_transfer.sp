@@ -6,6 +6,7 @@ amp_transfer: DC transfer of the subtractor and the hold buffer
 .include $ROOT/circuits/alars_input_mux.sp
 .include $ROOT/circuits/alars_subtractor.sp
 .include $ROOT/circuits/alars_sample_hold.sp
+.include $ROOT/circuits/alars_comparator.sp
 .include $ROOT/benches/alars_params.sp
 
 * ------------------------------------------------------------------------------
@@ -30,10 +31,16 @@ vcalb  calb   0 {vdd}
 vsmp   smp    0 {vdd}
 vsmpb  smpb   0 0
 xbias  ib_sub ib_buf ib_cmp vdda 0 alars_bias
-rcmp   vdda   ib_cmp 100k
 xmux   inp inn cal calb amp_p amp_n vdda 0 alars_input_mux
 xsub   amp_p amp_n vref vamp ib_sub vdda 0 alars_subtractor
 xsh    vamp vsh smp smpb ib_buf vdda 0 alars_sample_hold
+
+* comparator in reset, its other input on the ladder at mid-scale
+vclk   clk    0 0
+vclkb  clkb   0 {vdd}
+vdac   dacs   0 {vmid}
+rdac   dacs   vdac 40k
+xcmp   vsh vdac clk clkb cmp ib_cmp vdda 0 alars_comparator
 
 * estimated wire loads
 cw_inp   amp_p 0 20f

@@ -4,6 +4,8 @@ sh_droop: hold droop over one conversion
 * ==============================================================================
 .include $ROOT/circuits/alars_bias.sp
 .include $ROOT/circuits/alars_sample_hold.sp
+.include $ROOT/circuits/alars_comparator.sp
+.include $ROOT/circuits/alars_level_up.sp
 .include $ROOT/benches/alars_params.sp
 
 .param rsub  = 2k
@@ -14,6 +16,7 @@ sh_droop: hold droop over one conversion
 * Supplies and held levels
 * ------------------------------------------------------------------------------
 vdda   vdda   0  {vdd}
+vccd   vccd   0  {vccd}
 vlo    src_lo 0  {vlow}
 vhi    src_hi 0  {vhigh}
 rlo    src_lo in_lo {rsub}
@@ -28,14 +31,33 @@ rsmp   smp_s  smp  1k
 rsmpb  smpb_s smpb 1k
 
 * ------------------------------------------------------------------------------
-* One S/H at each level, each with a wire load
+* Comparator clock, evaluating in the low half of each hold cycle
 * ------------------------------------------------------------------------------
+vck    cks 0 pulse(0 {vccd} {3*tclk + tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+rck    cks ck {rsrc}
+xup    ck clk clkb vccd vdda 0 alars_level_up
+cwck   clk  0 20f
+cwckb  clkb 0 20f
+
+* ------------------------------------------------------------------------------
+* One S/H at each level, each with its comparator and wire load
+* ------------------------------------------------------------------------------
+* Each comparator's other input sits on a ladder-like source at its own level,
+* so that it decides near balance.
 xbias  ib_sub ib_buf ib_cmp vdda 0 alars_bias
-rload  vdda   ib_cmp 100k
 xsh_lo in_lo out_lo smp smpb ib_sub vdda 0 alars_sample_hold
 xsh_hi in_hi out_hi smp smpb ib_buf vdda 0 alars_sample_hold
 cw_lo  out_lo 0 40f
 cw_hi  out_hi 0 40f
+vdlo   dlo_s 0 {vlow}
+rdlo   dlo_s dac_lo 40k
+vdhi   dhi_s 0 {vhigh}
+rdhi   dhi_s dac_hi 40k
+xcmplo out_lo dac_lo clk clkb cmplo ib_cmp vdda 0 alars_comparator
+xbias2 isub2 ibuf2 ib_cmp2 vdda 0 alars_bias
+visub2 vdda isub2 0   $ unused sinks return to vdda
+vibuf2 vdda ibuf2 0
+xcmphi out_hi dac_hi clk clkb cmphi ib_cmp2 vdda 0 alars_comparator
 
 .control
 save out_lo out_hi
@@ -43,7 +65,7 @@ tran 10n 55u
 let tc = 1/240k
 let lsbv = 1.2/1024
 let tstart = 3*tc + 1u
-let tstop = 13*tc - 10n
+let tstop = 12.5*tc - 10n
 meas tran lo_start find v(out_lo) at=$&tstart
 meas tran lo_stop  find v(out_lo) at=$&tstop
 meas tran hi_start find v(out_hi) at=$&tstart

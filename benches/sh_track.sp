@@ -3,12 +3,11 @@ sh_track: sample-and-hold tracking error and pedestal
 * sh_track.sp    S/H track settling over the vamp range
 * ==============================================================================
 .include $ROOT/circuits/alars_bias.sp
+.include $ROOT/circuits/alars_input_mux.sp
+.include $ROOT/circuits/alars_subtractor.sp
 .include $ROOT/circuits/alars_sample_hold.sp
 .include $ROOT/circuits/alars_comparator.sp
 .include $ROOT/benches/alars_params.sp
-
-* subtractor output impedance, taken high
-.param rsub = 2k
 
 * input level before each of the six conversions
 .param lev0 = 0.6
@@ -23,18 +22,32 @@ sh_track: sample-and-hold tracking error and pedestal
 * Supplies
 * ------------------------------------------------------------------------------
 vdda   vdda  0  {vdd}
+vref   vref  0  {vref_nom}
 vdac   vdac  0  {vmid}
 
 * ------------------------------------------------------------------------------
-* Input steps in mid-hold, through the subtractor output impedance
+* Bridge steps in mid-hold, each half behind its source resistance
 * ------------------------------------------------------------------------------
-vstep  src   0  pwl(0 {lev0}
-+ {1*tconv - 3*tclk} {lev0} {1*tconv - 3*tclk + tedge} {lev1}
-+ {2*tconv - 3*tclk} {lev1} {2*tconv - 3*tclk + tedge} {lev2}
-+ {3*tconv - 3*tclk} {lev2} {3*tconv - 3*tclk + tedge} {lev3}
-+ {4*tconv - 3*tclk} {lev3} {4*tconv - 3*tclk + tedge} {lev4}
-+ {5*tconv - 3*tclk} {lev4} {5*tconv - 3*tclk + tedge} {lev5})
-rsrc_sub src   vamp {rsub}
+* The sense half moves so that the subtractor output steps to the next level.
+vstep  sense 0  pwl(0 {vmid + (lev0 - vmid)/8}
++ {1*tconv - 3*tclk} {vmid + (lev0 - vmid)/8} {1*tconv - 3*tclk + tedge} {vmid + (lev1 - vmid)/8}
++ {2*tconv - 3*tclk} {vmid + (lev1 - vmid)/8} {2*tconv - 3*tclk + tedge} {vmid + (lev2 - vmid)/8}
++ {3*tconv - 3*tclk} {vmid + (lev2 - vmid)/8} {3*tconv - 3*tclk + tedge} {vmid + (lev3 - vmid)/8}
++ {4*tconv - 3*tclk} {vmid + (lev3 - vmid)/8} {4*tconv - 3*tclk + tedge} {vmid + (lev4 - vmid)/8}
++ {5*tconv - 3*tclk} {vmid + (lev4 - vmid)/8} {5*tconv - 3*tclk + tedge} {vmid + (lev5 - vmid)/8})
+vrefh  refh  0  {vmid}
+rsp    sense inp {rsrc}
+rsn    refh  inn {rsrc}
+
+* ------------------------------------------------------------------------------
+* Mux in conversion and subtractor
+* ------------------------------------------------------------------------------
+vcal   cal   0 0
+vcalb  calb  0 {vdd}
+xmux   inp inn cal calb amp_p amp_n vdda 0 alars_input_mux
+xsub   amp_p amp_n vref vamp ib_sub vdda 0 alars_subtractor
+cw_inp   amp_p 0 20f
+cw_inn   amp_n 0 20f
 cw_vamp  vamp  0 30f
 
 * ------------------------------------------------------------------------------
@@ -53,7 +66,6 @@ cw_smpb  smpb 0 20f
 vclk   clk   0 0
 vclkb  clkb  0 {vdd}
 xbias  ib_sub ib_buf ib_cmp vdda 0 alars_bias
-rload  vdda   ib_sub 100k
 xsh    vamp vsh smp smpb ib_buf vdda 0 alars_sample_hold
 xcmp   vsh vdac clk clkb cmp ib_cmp vdda 0 alars_comparator
 cw_vsh   vsh   0 40f
@@ -67,10 +79,11 @@ let errs = vector(6)
 let peds = vector(6)
 let k = 0
 repeat 6
+  let tstart = (1 + 12*k)*tc - 2n
   let tend = (1 + 12*k)*tc + 2*tc - 2n
   let thold = tend + 1u
   meas tran vo find v(vsh) at=$&tend
-  meas tran vi find v(vamp) at=$&tend
+  meas tran vi find v(vamp) at=$&tstart
   meas tran vh find v(vsh) at=$&thold
   let errs[k] = vo - vi
   let peds[k] = vh - vo
