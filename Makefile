@@ -5,11 +5,31 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff sim clean
+# KLayout's Python module lives in the EDA image's own interpreter
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC_RC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR     := build/layout
+LAYOUT_GDS     := $(LAYOUT_DIR)/alars_ladder.gds $(LAYOUT_DIR)/alars_comparator.gds
 
-all: cosim synth
+.PHONY: all test signoff sim clean layout pictures
+
+all: cosim synth layout
 
 -include Makefile.rtl
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_DIR)/devices.gds: layout/devices.tcl
+	mkdir -p $(LAYOUT_DIR)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > $(LAYOUT_DIR)/devices.log 2>&1 \
+	  || { tail -n 20 $(LAYOUT_DIR)/devices.log; exit 1; }
+	test -s $@
+
+$(LAYOUT_GDS) &: layout/alars_layout.py $(LAYOUT_DIR)/devices.gds
+	$(KLAYOUT_PYTHON) layout/alars_layout.py $(LAYOUT_DIR)
 
 # ------------------------------------------------------------------------------
 # Tests of the project's own code
