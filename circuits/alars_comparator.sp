@@ -22,8 +22,6 @@ xm3  o1    o2    p    p    sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=
 xm4  o2    o1    q    q    sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm5  o1    o2    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6  o2    o1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwp  p     vss  2f                                                                                $ estimated n-well load of xm3
-cwq  q     vss  2f                                                                                $ estimated n-well load of xm4
 
 * Reset to ground
 xr1  p     clkb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the reset half lasts 2 us
