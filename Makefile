@@ -31,6 +31,10 @@ $(LAYOUT_DIR)/devices.gds: layout/devices.tcl
 $(LAYOUT_GDS) &: layout/alars_layout.py $(LAYOUT_DIR)/devices.gds
 	$(KLAYOUT_PYTHON) layout/alars_layout.py $(LAYOUT_DIR)
 
+# Pictures for the documents, committed beside their generator
+pictures: $(LAYOUT_GDS)
+	$(KLAYOUT_PYTHON) layout/pictures.py $(LAYOUT_DIR) doc
+
 # ------------------------------------------------------------------------------
 # Tests of the project's own code
 # ------------------------------------------------------------------------------
