@@ -1,5 +1,5 @@
 # ==============================================================================
-# pictures.py    PNG views of the drawn core for the documents
+# pictures.py    generator of the layout PNGs in doc/
 # ==============================================================================
 # Usage: $PYTHON_EXE layout/pictures.py build/layout doc
 # Writes doc/alars_ladder.png and doc/alars_comparator.png from the GDS.
