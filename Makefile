@@ -22,11 +22,12 @@ all: cosim synth layout
 # ------------------------------------------------------------------------------
 layout: $(LAYOUT_GDS)
 
+# Magic goes on after a script error, so the GDS is removed first and must reappear
 $(LAYOUT_DIR)/devices.gds: layout/devices.tcl
 	mkdir -p $(LAYOUT_DIR)
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl > $(LAYOUT_DIR)/devices.log 2>&1 \
-	  || { tail -n 20 $(LAYOUT_DIR)/devices.log; exit 1; }
-	test -s $@
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl < /dev/null > $(LAYOUT_DIR)/devices.log 2>&1
+	test -s $@ || { tail -n 20 $(LAYOUT_DIR)/devices.log; exit 1; }
 
 $(LAYOUT_GDS) &: layout/alars_layout.py $(LAYOUT_DIR)/devices.gds
 	$(KLAYOUT_PYTHON) layout/alars_layout.py $(LAYOUT_DIR)

@@ -1,9 +1,6 @@
 # ==============================================================================
 # devices.tcl    kit device cells for the drawn ALARS core
 # ==============================================================================
-# Run from the project root: magic -dnull -noconsole -rcfile
-# $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
-# Writes build/layout/devices.gds, one cell per device size, named below.
 
 # ------------------------------------------------------------------------------
 # Device list: cell name, generator, parameters
@@ -31,6 +28,8 @@ set devices {
 # ------------------------------------------------------------------------------
 # Generate and rename
 # ------------------------------------------------------------------------------
+# The generator names each cell after a hash of its parameters, so every new
+# cell takes the name from the list instead.
 load alars_devices -quiet
 set x 0
 foreach {name generator parameters} $devices {
