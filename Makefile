@@ -6,9 +6,15 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV        := build/venv
 VENV_PYTHON := $(VENV)/bin/python
 
-.PHONY: all venv test signoff sim clean
+# KLayout's Python module lives in the EDA image's own interpreter
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC_RC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR     := build/layout
+LAYOUT_GDS     := $(LAYOUT_DIR)/alars_ladder.gds $(LAYOUT_DIR)/alars_comparator.gds
 
-all: cosim synth venv
+.PHONY: all venv test signoff sim clean layout pictures
+
+all: cosim synth venv layout
 
 -include Makefile.rtl
 
@@ -25,6 +31,25 @@ $(VENV)/.ready:
 	python3 -m venv --system-site-packages $(VENV)
 	$(VENV_PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 	touch $@
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+layout: $(LAYOUT_GDS)
+
+# Magic goes on after a script error, so the GDS is removed first and must reappear
+$(LAYOUT_DIR)/devices.gds: layout/devices.tcl
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/devices.tcl < /dev/null > $(LAYOUT_DIR)/devices.log 2>&1
+	test -s $@ || { tail -n 20 $(LAYOUT_DIR)/devices.log; exit 1; }
+
+$(LAYOUT_GDS) &: layout/alars_layout.py $(LAYOUT_DIR)/devices.gds
+	$(KLAYOUT_PYTHON) layout/alars_layout.py $(LAYOUT_DIR)
+
+# Pictures for the documents, committed beside their generator
+pictures: $(LAYOUT_GDS)
+	$(KLAYOUT_PYTHON) layout/pictures.py $(LAYOUT_DIR) doc
 
 # ------------------------------------------------------------------------------
 # Tests of the project's own code
