@@ -3,7 +3,7 @@ buffer_loop: hold buffer loop gain and phase margin
 * buffer_loop.sp    hold buffer loop opened at its output
 * ==============================================================================
 .include $ROOT/circuits/alars_bias.sp
-.include $ROOT/circuits/alars_opamp.sp
+.include $ROOT/circuits/alars_sample_hold.sp
 .include $ROOT/circuits/alars_comparator.sp
 .include $ROOT/benches/alars_params.sp
 
@@ -19,17 +19,18 @@ vdac   vdac  0  {vmid + 0.01}
 * ------------------------------------------------------------------------------
 xbias  ib_sub ib_buf ib_cmp vdda 0 alars_bias
 rsub   vdda   ib_sub 100k
-xbuf   hold vsh bufout ib_buf vdda 0 alars_opamp
+xbuf   hold fb bufout ib_buf vdda 0 alars_opamp
 
 * Tian probe: series voltage and shunt current injection at the break
-vprobe bufout vsh dc 0 ac 0
-iprobe 0      vsh dc 0 ac 0
+vprobe bufout fb dc 0 ac 0
+iprobe 0      fb dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Load: comparator while evaluating, wire estimate
 * ------------------------------------------------------------------------------
 vclk   clk  0 {vdd}
 vclkb  clkb 0 0
+xflt   fb vsh 0 alars_sample_hold_filter
 xcmp   vsh vdac clk clkb cmp ib_cmp vdda 0 alars_comparator
 cw_vsh vsh  0 50f
 
@@ -37,7 +38,7 @@ cw_vsh vsh  0 50f
 * Loop gain at the bottom, middle and top of the vsh range
 * ------------------------------------------------------------------------------
 .control
-save bufout vsh vprobe#branch
+save bufout fb vprobe#branch
 let pm_min = 180
 let levels = vector(3)*0.525 + 0.075
 let k = 0
@@ -49,7 +50,7 @@ repeat 3
   alter vprobe ac = 1
   alter iprobe ac = 0
   ac dec 40 100 1g
-  let tv = -v(bufout)/v(vsh)
+  let tv = -v(bufout)/v(fb)
   set vplot = $curplot
   alter vprobe ac = 0
   alter iprobe ac = 1

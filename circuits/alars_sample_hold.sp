@@ -6,11 +6,18 @@
 .subckt alars_sample_hold in out sample sampleb ibias vdda vss
 
 * ------------------------------------------------------------------------------
-* Track switch and dummy
+* Track switch, dummy and series resistor
 * ------------------------------------------------------------------------------
-xns  in   sample  hold vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6  as=0.6  pd=4.6  ps=4.6   $ 2 kohm worst case, 4 ns with the hold capacitor
-xps  in   sampleb hold vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ conducts only near the top of the range
-xnd  hold sampleb hold vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half of xns, takes its channel charge
+xns  in   sample  mid  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.6  as=0.6  pd=4.6  ps=4.6   $ 2 kohm worst case, small beside xrh
+xps  in   sampleb mid  vdda sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ conducts only near the top of the range
+xnd  mid  sampleb mid  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.8  ps=1.8   $ less than half of xns, since most of its charge leaves through in
+xrh  mid  hold    vss  sky130_fd_pr__res_high_po_0p35 l=323                                          $ 300 kohm, 0.6 us with the hold capacitor
+
+* xrh keeps the subtractor from dumping its output into the hold capacitor at
+* the start of track, which would slew the subtractor and leave it to recover at
+* its loop bandwidth. Its pole (265 kHz at tt) also takes noise bandwidth off the
+* held sample, and it still settles a full-range step to 0.02 LSB in two cycles
+* at ss_cold.
 
 * A PMOS dummy is left out on purpose. Its model leaks about 7 pA onto the hold node at
 * 105 C, and xps carries almost no channel charge below 1.1 V.
@@ -19,5 +26,13 @@ xnd  hold sampleb hold vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 * Hold capacitor and buffer
 * ------------------------------------------------------------------------------
 xch  hold vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                          $ 2 pF, kT/C 0.04 LSB rms
-xbuf hold out out ibias vdda vss alars_opamp
+xbuf hold bufout bufout ibias vdda vss alars_opamp
+xflt bufout out vss alars_sample_hold_filter                                                    $ limits the noise bandwidth at out
 .ends alars_sample_hold
+
+* The output filter is a subcircuit of its own so that the loop bench can load
+* the opened buffer with it.
+.subckt alars_sample_hold_filter in out vss
+xrf  in   out  vss sky130_fd_pr__res_high_po_1p41 l=87                                            $ 20 kohm, outside the loop, so no phase is lost
+xcf  out  vss  sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                          $ 2 pF, 4 MHz corner, kT/C 0.04 LSB, takes the comparator kick
+.ends alars_sample_hold_filter
