@@ -12,7 +12,7 @@ MAGIC_RC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR     := build/layout
 LAYOUT_GDS     := $(LAYOUT_DIR)/alars_ladder.gds $(LAYOUT_DIR)/alars_comparator.gds
 
-.PHONY: all venv test signoff sim clean layout pictures
+.PHONY: all venv test signoff sim crossings clean layout pictures
 
 all: cosim synth venv layout
 
@@ -69,6 +69,10 @@ signoff: all
 # One bench at one corner while designing: make sim BENCH=ladder_dc CORNER=tt
 sim: all
 	$(SIGNOFF) sim signoff/alars.toml $(BENCH) --corner $(or $(CORNER),tt)
+
+# Block benches at the crossings of the ranges, written to doc/crossings.md
+crossings: all
+	$(VENV_PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -18,9 +18,10 @@ noise: front-end noise shares at the comparator, in LSB rms
 * record and counts as offset.
 *
 * A fully-on nfet_g5v0d10v5 gives negative channel noise in the kit's model.
-* Every such device (the conducting mux and track switches, the comparator
-* reset switches) is left out of every sum. The mux switches are then added by
-* hand as 4kTR. The track switch and the S/H series resistor xrh are left out
+* The conducting mux and track switches are left out of every sum, and the mux
+* switches are then added by hand as 4kTR. The comparator's reset switches stay
+* in, because the extracted comparator names its devices by number. They sit
+* behind the pair's gate capacitance, off the signal path. The track switch and the S/H series resistor xrh are left out
 * of the subtractor's share, since together they make the hold kT/C share.
 
 * ------------------------------------------------------------------------------
@@ -73,21 +74,22 @@ cwsb   vsh_b   0 40f
 cwdb   vdac_b  0 40f
 
 * ------------------------------------------------------------------------------
-* Comparator C: input pair biased as at its decision
+* Comparator C: replica of the input pair, biased as at its decision
 * ------------------------------------------------------------------------------
-* With clkb at mid-supply both the tail switch and the reset switches conduct,
-* so the pair carries its evaluation current while p and q stay near ground.
-vmidc  midc   0 {vdd/2}
+* The drawn comparator is simulated extracted, where its devices have no fixed
+* names, so the pair's share is taken from a replica of the schematic's pair at
+* the tail current of an evaluation. Its drains sit near ground, as p and q do
+* at the start of a decision.
 vcin   cins   0 dc {vmid} ac 1
 rcinp  cins   inp_c 2k
 vcinn  cinns  0 {vmid}
 rcinn  cinns  inn_c 40k
 xcdacc inn_c  0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.5
-xbiasc isub_c ibuf_c ib_cmp_c vdda 0 alars_bias
-vbsc   vdda   isub_c 0
-vbbc   vdda   ibuf_c 0
-xcmpc  inp_c inn_c midc midc cmp_c ib_cmp_c vdda 0 alars_comparator
-ccmpc  cmp_c  0 3f
+itailc vdda   s_c 1u
+xpc1   p_c    inp_c s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpc2   q_c    inn_c s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+rpc    p_c    0 20k
+rqc    q_c    0 20k
 
 * ------------------------------------------------------------------------------
 * Comparator D: one evaluation, for the pair's integration time
@@ -172,10 +174,6 @@ let swn = onoise_total.m.xmuxa.xnp.msky130_fd_pr__nfet_g5v0d10v5
 + + onoise_total.m.xsha.xns.msky130_fd_pr__nfet_g5v0d10v5
 + + onoise_total.m.xsha.xps.msky130_fd_pr__pfet_g5v0d10v5
 + + onoise_total_r.xsha.xrh.x0.rbody
-+ + onoise_total.m.xcmpa.xr1.msky130_fd_pr__nfet_g5v0d10v5
-+ + onoise_total.m.xcmpa.xr2.msky130_fd_pr__nfet_g5v0d10v5
-+ + onoise_total.m.xcmpa.xr3.msky130_fd_pr__nfet_g5v0d10v5
-+ + onoise_total.m.xcmpa.xr4.msky130_fd_pr__nfet_g5v0d10v5
 
 * Each mux switch is in series with its 500 ohm bridge source, so its 4kTR
 * reaches the hold node as that source's share scaled by Ron/500.
@@ -196,10 +194,6 @@ let swn = onoise_total.m.xmuxb.xnp.msky130_fd_pr__nfet_g5v0d10v5
 + + onoise_total.m.xmuxb.xpn.msky130_fd_pr__pfet_g5v0d10v5
 + + onoise_total.m.xshb.xns.msky130_fd_pr__nfet_g5v0d10v5
 + + onoise_total.m.xshb.xps.msky130_fd_pr__pfet_g5v0d10v5
-+ + onoise_total.m.xcmpb.xr1.msky130_fd_pr__nfet_g5v0d10v5
-+ + onoise_total.m.xcmpb.xr2.msky130_fd_pr__nfet_g5v0d10v5
-+ + onoise_total.m.xcmpb.xr3.msky130_fd_pr__nfet_g5v0d10v5
-+ + onoise_total.m.xcmpb.xr4.msky130_fd_pr__nfet_g5v0d10v5
 let bufv = onoise_total - swn
 set bufv = "$&bufv"
 
@@ -210,10 +204,6 @@ noise v(vdac_a) vref dec 20 $&fmin $&fmax 1
 let swn = onoise_total.m.xmuxa.xnp.msky130_fd_pr__nfet_g5v0d10v5
 + + onoise_total.m.xmuxa.xnn.msky130_fd_pr__nfet_g5v0d10v5
 + + onoise_total.m.xsha.xns.msky130_fd_pr__nfet_g5v0d10v5
-+ + onoise_total.m.xcmpa.xr1.msky130_fd_pr__nfet_g5v0d10v5
-+ + onoise_total.m.xcmpa.xr2.msky130_fd_pr__nfet_g5v0d10v5
-+ + onoise_total.m.xcmpa.xr3.msky130_fd_pr__nfet_g5v0d10v5
-+ + onoise_total.m.xcmpa.xr4.msky130_fd_pr__nfet_g5v0d10v5
 let ladv = onoise_total - swn
 set ladv = "$&ladv"
 
@@ -229,11 +219,11 @@ set ktcv = "$&ktcv"
 * ------------------------------------------------------------------------------
 * The pair's input-referred density is weighted by a one-pole filter whose
 * noise bandwidth, 1/(2 tint), is that of integrating for tint.
-noise v(xcmpc.p, xcmpc.q) vcin dec 20 $&fmin $&fmax 1
+noise v(p_c, q_c) vcin dec 20 $&fmin $&fmax 1
 setplot previous
 let gain2 = onoise_spectrum/inoise_spectrum
-let pairin = (onoise.m.xcmpc.xm1.msky130_fd_pr__pfet_g5v0d10v5
-+ + onoise.m.xcmpc.xm2.msky130_fd_pr__pfet_g5v0d10v5)/gain2
+let pairin = (onoise.m.xpc1.msky130_fd_pr__pfet_g5v0d10v5
++ + onoise.m.xpc2.msky130_fd_pr__pfet_g5v0d10v5)/gain2
 let fc = 1/(pi*$tint)
 let g = pairin*frequency/(1 + (frequency/fc)^2)
 let lnf = ln(frequency)

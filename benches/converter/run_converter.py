@@ -50,6 +50,13 @@ def read_params(path):
 
 PARAMS = read_params(ROOT / "benches/alars_params.sp")
 SETTINGS = [int(PARAMS[f"setting{index}"]) for index in range(8)]
+
+# The crossing runs convert a few of the eight settings only
+if os.environ.get("ALARS_SETTINGS"):
+    chosen = [int(code) for code in os.environ["ALARS_SETTINGS"].split()]
+    if not chosen or any(code not in SETTINGS for code in chosen):
+        sys.exit(f"ALARS_SETTINGS must name some of the settings {SETTINGS}")
+    SETTINGS = chosen
 TCLK = 1 / PARAMS["fclk"]
 
 
