@@ -11,13 +11,14 @@
 xns  in   sample  mid  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.6  as=0.6  pd=4.6  ps=4.6   $ 2 kohm worst case, small beside xrh
 xps  in   sampleb mid  vdda sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ conducts only near the top of the range
 xnd  mid  sampleb mid  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.8  ps=1.8   $ less than half of xns, since most of its charge leaves through in
-xrh  mid  hold    vss  sky130_fd_pr__res_high_po_0p35 l=323                                          $ 300 kohm, 0.6 us with the hold capacitor
+xrh  mid  hold    vss  sky130_fd_pr__res_high_po_0p35 l=247.6                                        $ 230 kohm, 0.46 us with the hold capacitor
 
 * xrh keeps the subtractor from dumping its output into the hold capacitor at
 * the start of track, which would slew the subtractor and leave it to recover at
-* its loop bandwidth. Its pole (265 kHz at tt) also takes noise bandwidth off the
-* held sample, and it still settles a full-range step to 0.02 LSB in two cycles
-* at ss_cold.
+* its loop bandwidth. Its pole (about 350 kHz at tt) also takes noise bandwidth
+* off the held sample. The time constant is longest with ff devices at 105 C and
+* high passives (0.67 us), where two cycles still settle a full-range step to
+* 0.01 LSB.
 
 * A PMOS dummy is left out on purpose. Its model leaks about 7 pA onto the hold node at
 * 105 C, and xps carries almost no channel charge below 1.1 V.
