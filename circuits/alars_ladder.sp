@@ -5,8 +5,8 @@
 * sigma 0.065 %), and a 2R leg is two units in series. Every leg, the half-LSB and
 * termination legs too, ends in the same switch pair, so each leg is 2R + Ron and
 * the series units are drawn 0.2 um longer to carry Ron/2. The weights then stay
-* binary whatever the code (ladder_dc at ss_cold: MSB step error +0.007 LSB and INL
-* 0.036 LSB, against -0.048 and 0.120 with switches halved from the MSB down).
+* binary whatever the code (ladder_dc at ss_cold: MSB step error +0.012 LSB and INL
+* 0.035 LSB, against -0.048 and 0.120 with switches halved from the MSB down).
 
 .subckt alars_ladder d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdac vref vccd vss
 
@@ -79,31 +79,33 @@ xin0 b0 d0 vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * ------------------------------------------------------------------------------
 * Leg switches
 * ------------------------------------------------------------------------------
-* PMOS n-wells sit at vref to keep the body effect off the threshold.
-xsp9  l9  b9   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5   $ Ron_P + Ron_N under R/300 at ss_cold
-xsn9  l9  b9   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74   $ Ron_N equal to Ron_P at tt
-xsp8  l8  b8   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
-xsn8  l8  b8   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
-xsp7  l7  b7   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
-xsn7  l7  b7   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
-xsp6  l6  b6   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
-xsn6  l6  b6   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
-xsp5  l5  b5   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
-xsn5  l5  b5   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
-xsp4  l4  b4   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
-xsn4  l4  b4   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
-xsp3  l3  b3   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
-xsn3  l3  b3   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
-xsp2  l2  b2   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
-xsn2  l2  b2   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
-xsp1  l1  b1   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
-xsn1  l1  b1   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
-xsp0  l0  b0   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5
-xsn0  l0  b0   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74
-xsph  lh  vss  vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5   $ half-LSB leg, always at vref
-xsnh  lh  vss  vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74   $ always off
-xspt  lt  vccd vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5   $ always off
-xsnt  lt  vccd vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=4  ad=2.32  as=3.48  pd=17.16 ps=25.74   $ termination to ground
+* PMOS n-wells sit at vref to keep the body effect off the threshold. The switches
+* are drawn with few wide fingers because Magic extracts every finger as a device
+* of its own, and each added device slows the converter bench with the drawn core.
+xsp9  l9  b9   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74   $ Ron_P + Ron_N under R/300 at ss_cold
+xsn9  l9  b9   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58   $ Ron_N within 2 % of Ron_P at tt
+xsp8  l8  b8   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74
+xsn8  l8  b8   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xsp7  l7  b7   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74
+xsn7  l7  b7   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xsp6  l6  b6   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74
+xsn6  l6  b6   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xsp5  l5  b5   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74
+xsn5  l5  b5   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xsp4  l4  b4   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74
+xsn4  l4  b4   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xsp3  l3  b3   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74
+xsn3  l3  b3   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xsp2  l2  b2   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74
+xsn2  l2  b2   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xsp1  l1  b1   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74
+xsn1  l1  b1   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xsp0  l0  b0   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74
+xsn0  l0  b0   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xsph  lh  vss  vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74   $ half-LSB leg, always at vref
+xsnh  lh  vss  vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58   $ always off
+xspt  lt  vccd vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74   $ always off
+xsnt  lt  vccd vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58   $ termination to ground
 
 * ------------------------------------------------------------------------------
 * Output capacitor

@@ -209,11 +209,17 @@ TRACK_WIDTH = 0.5
 SLICE_WIDTH = 10.0
 
 # Slice rails (met4), heights in the slice frame
-RAIL_VSS_LOW = (4.6, 5.9)
-RAIL_VREF = (23.8, 25.0)
-RAIL_VSS_HIGH = (29.0, 30.0)
-RAIL_VCCD = (30.3, 31.3)
-L_DROP = (6.5, 2.75)     # where the leg node leaves a slice on met3
+RAIL_VREF = (20.5, 21.7)
+RAIL_VSS_LOW = (23.0, 24.3)
+RAIL_VSS_HIGH = (43.5, 44.5)
+RAIL_VCCD = (44.8, 45.8)
+
+# Switch pair side by side, both centred at SWITCH_Y
+NMOS_X = 2.5
+PMOS_X = 6.8
+SWITCH_Y = 19.6
+INVERTER_Y = 43.5
+L_DROP = (4.0, SWITCH_Y - 1.5)     # where the leg node leaves a slice on met3
 
 
 def ladder_slice(layout, kind):
@@ -223,60 +229,53 @@ def ladder_slice(layout, kind):
     "term" (both gates on vccd, so the leg sits on ground).
     """
     sheet = Sheet(layout, "ladder_slice_" + kind)
-    swn = Device(sheet, "ladder_swn", 2.5, 4.0)
-    swp = Device(sheet, "ladder_swp", 5.0, 16.0, rotation=1)
+    swn = Device(sheet, "ladder_swn", NMOS_X, SWITCH_Y)
+    swp = Device(sheet, "ladder_swp", PMOS_X, SWITCH_Y)
 
-    # Switch gates: nmos join runs up into the pmos gate bar
+    # Switch gates: both bars reach left to one met1 riser, which goes up to met3
     gx, gy = swn.gate_bar(0.7)
-    swp.gate_bar(0.7)
-    sheet.box("met1", gx - 0.15, gy, gx + 0.15, 6.97)
-    sheet.box("met1", gx - 0.15, 6.6, 1.795, 6.97)
-    sheet.stack(1.68, 7.2, "met1", "met3")
-    sheet.box("met1", 1.52, 6.97, 1.84, 7.36)
+    reach = PMOS_X + swp.tap.left - (gx - 0.15)
+    _, top = swp.gate_bar(reach)
+    sheet.box("met1", gx - 0.15, gy, gx + 0.15, top)
+    sheet.stack(gx, top, "met1", "met3")
 
-    # Nmos switch: source and ring on the upper bar, drain on the lower
-    for index, stripe in enumerate(swn.stripes):
-        swn.patch(stripe, 1.25 if index % 2 == 0 else -1.25)
-    first = swn.stripes[0].center().x
-    swn.box("met2", first - 0.16, 1.0, swn.ring.right + 0.1, 1.5)
-    swn.ring_via(1.25)
-    swn.box("met2", first + 0.3, -1.5, 4.3, -1.0)
-    sheet.stack(*swn.at(swn.ring.center().x, 1.25), "met2", "met4")
+    # Nmos switch: drain (left stripe) on the drain bar, source tied to the ring
+    swn.patch(swn.stripes[0], -1.5)
+    swn.tie("R")
+    ring_x, ring_y = swn.ring_via(sum(RAIL_VSS_LOW) / 2 - SWITCH_Y)
+    sheet.stack(ring_x, ring_y, "met2", "met4")
 
-    # Pmos switch: source bar crosses the ring (vref), drain bar runs down to the nmos drain
+    # Pmos switch: source bar crosses the ring (vref), drain bar runs left to the nmos drain
     for index, stripe in enumerate(swp.stripes):
-        y = 1.5 if index % 2 == 0 else -1.5
-        x = stripe.center().x
-        swp.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-        swp.via("via1", x, y)
-    left, right = swp.stripes[0].center().x, swp.stripes[-1].center().x
-    swp.box("met2", left - 0.16, 1.2, swp.ring.right + 0.1, 1.8)
-    swp.ring_via(1.5)
-    sheet.stack(*swp.at(swp.ring.center().x, 1.5), "met2", "met4")
-    swp.box("met2", L_DROP[1] - 0.25 - 16.0, -1.8, right - 0.64 + 0.16, -1.2)
+        swp.patch(stripe, 1.5 if index % 2 == 0 else -1.5)
+    first_source = swp.stripes[0].center().x
+    last_drain = swp.stripes[-2].center().x
+    swp.box("met2", first_source - 0.16, 1.2, swp.ring.right + 0.1, 1.8)
+    sheet.stack(*swp.ring_via(1.5), "met2", "met4")
+    nmos_drain = NMOS_X + swn.stripes[0].center().x
+    sheet.box("met2", nmos_drain - 0.16, L_DROP[1] - 0.3, PMOS_X + last_drain + 0.16, L_DROP[1] + 0.3)
     sheet.via("via2", *L_DROP)
 
     if kind == "bit":
-        bit_inverter(sheet)
-    elif kind == "half":
-        sheet.vwire("met3", 1.68, 7.0, 29.5, 0.4)
-        sheet.stack(1.68, 29.5, "met3", "met4")
+        bit_inverter(sheet, gx, top)
     else:
-        sheet.vwire("met3", 1.68, 7.0, 30.8, 0.4)
-        sheet.stack(1.68, 30.8, "met3", "met4")
+        rail = RAIL_VSS_HIGH if kind == "half" else RAIL_VCCD
+        sheet.vwire("met3", gx, top - 0.2, sum(rail) / 2, 0.4)
+        sheet.stack(gx, sum(rail) / 2, "met3", "met4")
     return sheet.cell
 
 
-def bit_inverter(sheet):
-    invn = Device(sheet, "ladder_invn", 2.5, 29.0)
-    invp = Device(sheet, "ladder_invp", 7.0, 29.0)
+def bit_inverter(sheet, gate_x, gate_y):
+    y = INVERTER_Y
+    invn = Device(sheet, "ladder_invn", 2.5, y)
+    invp = Device(sheet, "ladder_invp", 7.0, y)
 
     # Drains (left stripes) to the switch gates
     invn.patch(invn.stripes[0], -0.6)
     invp.patch(invp.stripes[0], -0.6)
-    sheet.hwire("met2", 1.48, 6.95, 28.4, 0.5)
-    sheet.vwire("met3", 1.68, 7.0, 28.6, 0.4)
-    sheet.via("via2", 1.68, 28.4)
+    sheet.hwire("met2", gate_x - 0.2, 6.95, y - 0.6, 0.5)
+    sheet.vwire("met3", gate_x, gate_y - 0.2, y - 0.4, 0.4)
+    sheet.via("via2", gate_x, y - 0.6)
 
     # Sources (right stripes) to the ring and the rails
     invn.patch(invn.stripes[1], 0.5)
@@ -291,9 +290,9 @@ def bit_inverter(sheet):
     # Gates to the bit input
     ax, ay = invn.gate_via()
     bx, by = invp.gate_via()
-    sheet.box("met2", ax - 0.25, ay - 0.25, ax + 0.25, 32.75)
-    sheet.box("met2", ax - 0.25, 32.25, bx + 0.25, 32.75)
-    sheet.box("met2", bx - 0.25, by - 0.25, bx + 0.25, 32.75)
+    sheet.box("met2", ax - 0.25, ay - 0.25, ax + 0.25, y + 3.75)
+    sheet.box("met2", ax - 0.25, y + 3.25, bx + 0.25, y + 3.75)
+    sheet.box("met2", bx - 0.25, by - 0.25, bx + 0.25, y + 3.75)
 
 
 def ladder(layout):
@@ -354,7 +353,7 @@ def ladder(layout):
         sheet.via("via2", drop_x, track["l" + leg])
         reach["l" + leg].append(drop_x)
         if kind == "bit":
-            sheet.pin("met2", "d" + leg, x0 + 4.75, slice_y0 + 32.5)
+            sheet.pin("met2", "d" + leg, x0 + 4.75, slice_y0 + INVERTER_Y + 3.5)
 
     # Rails across the slices; the two vss rails meet left of the others
     slice_x1 = slice_x0 + SLICE_WIDTH * len(legs)

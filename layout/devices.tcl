@@ -8,8 +8,8 @@
 set devices {
     ladder_unit    res_high_po_2p85  {l 350 guard 0}
     ladder_series  res_high_po_2p85  {l 350.2 guard 0}
-    ladder_swp     pfet_01v8_lvt     {w 6 l 0.35 nf 24 viagr 100}
-    ladder_swn     nfet_01v8         {w 4 l 0.15 nf 4 viagr 100}
+    ladder_swp     pfet_01v8_lvt     {w 36 l 0.35 nf 4 viagr 100}
+    ladder_swn     nfet_01v8         {w 16 l 0.15 nf 1 viagr 100}
     ladder_invp    pfet_01v8         {w 4 l 0.15 nf 1 viagr 100}
     ladder_invn    nfet_01v8         {w 2 l 0.15 nf 1 viagr 100}
     ladder_cap     cap_mim_m3_1      {w 12 l 12.5}
