@@ -11,3 +11,6 @@ and the fixed half-LSB leg was lengthened until code 0 read 0.5 LSB. The same
 bench now gives an MSB DNL of -0.01 LSB and an INL of 0.07 LSB at tt.
 
 Run: the figures above come from `signoff sim` runs of the named benches on 2026-12-23, made while the block was designed.
+
+The halving rule was later replaced by one switch pair on every leg, as the note
+"alars_ladder: switch fingers" and finding R3-9 of the ALARS design review describe.
