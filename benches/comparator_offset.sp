@@ -67,7 +67,7 @@ binp inps 0 v = v(cm) + v(x)/2
 rinp inps inp 2k
 binn inns 0 v = v(cm) - v(x)/2
 rinn inns inn 40k
-xcdac inn 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.5
+xcdac inn 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17.6
 
 * ------------------------------------------------------------------------------
 * Comparator and its load

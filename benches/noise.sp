@@ -84,7 +84,7 @@ vcin   cins   0 dc {vmid} ac 1
 rcinp  cins   inp_c 2k
 vcinn  cinns  0 {vmid}
 rcinn  cinns  inn_c 40k
-xcdacc inn_c  0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.5
+xcdacc inn_c  0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17.6
 itailc vdda   s_c 1u
 xpc1   p_c    inp_c s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpc2   q_c    inn_c s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -103,7 +103,7 @@ vdinp  dinps  0 {vmid + lsb}
 rdinp  dinps  inp_d 2k
 vdinn  dinns  0 {vmid}
 rdinn  dinns  inn_d 40k
-xcdacd inn_d  0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.5
+xcdacd inn_d  0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17.6
 xbiasd isub_d ibuf_d ib_cmp_d vdda 0 alars_bias
 vbsd   vdda   isub_d 0
 vbbd   vdda   ibuf_d 0

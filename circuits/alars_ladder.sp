@@ -110,6 +110,6 @@ xsnt  lt  vccd vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64
 * ------------------------------------------------------------------------------
 * Output capacitor
 * ------------------------------------------------------------------------------
-xcout vdac vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12.5   $ 0.3 pF, kT/C share and comparator kick
+xcout vdac vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17.6   $ 0.6 pF, kT/C share at ff_hot and comparator kick
 
 .ends alars_ladder

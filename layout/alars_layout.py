@@ -368,14 +368,14 @@ def ladder(layout):
 
     # Output capacitor right of the channel, top plate on vdac, bottom on vss
     cap = layout.cell("ladder_cap")
-    cap_x = width + 12.0
-    cap_y = track["vss"] + 7.0
+    cap_x = width + 14.5
+    cap_y = track["vss"] + 9.55
     sheet.place(cap, db.DTrans(cap_x, cap_y))
-    sheet.box("met3", cap_x - 1.0, track["vss"] - 0.25, cap_x + 1.0, cap_y - 6.0)
+    sheet.box("met3", cap_x - 1.0, track["vss"] - 0.25, cap_x + 1.0, cap_y - 8.55)
     sheet.via("via2", cap_x, track["vss"])
     reach["vss"].append(cap_x)
-    vdac_x = cap_x - 9.0
-    sheet.box("met4", vdac_x - 0.3, track["vdac"] - 0.3, cap_x - 5.0, track["vdac"] + 0.3)
+    vdac_x = cap_x - 11.5
+    sheet.box("met4", vdac_x - 0.3, track["vdac"] - 0.3, cap_x - 7.5, track["vdac"] + 0.3)
     sheet.stack(vdac_x, track["vdac"], "met2", "met4")
     reach["vdac"].append(vdac_x)
 

@@ -12,7 +12,7 @@ set devices {
     ladder_swn     nfet_01v8         {w 16 l 0.15 nf 1 viagr 100}
     ladder_invp    pfet_01v8         {w 4 l 0.15 nf 1 viagr 100}
     ladder_invn    nfet_01v8         {w 2 l 0.15 nf 1 viagr 100}
-    ladder_cap     cap_mim_m3_1      {w 12 l 12.5}
+    ladder_cap     cap_mim_m3_1      {w 17 l 17.6}
     comp_pair      pfet_g5v0d10v5    {w 6 l 1 nf 1 viagr 100}
     comp_bias      pfet_g5v0d10v5    {w 4 l 2 nf 1 viagr 100}
     comp_switch    pfet_g5v0d10v5    {w 4 l 0.5 nf 1 viagr 100}
