@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 xmb  ibias ibias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58   $ takes the 2 uA from alars_bias, long for mirror accuracy
 xmsw nt    clkb  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ drop of a few mV at 1 uA
-xmt  s     ibias nt   vdda sky130_fd_pr__pfet_g5v0d10v5 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1 uA, slow enough for the kick on inn to decay
+xmt  s     ibias nt   vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA, matched to xmb
 
 * ------------------------------------------------------------------------------
 * Input pair and latch
@@ -22,6 +22,13 @@ xm3  o1    o2    p    p    sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=
 xm4  o2    o1    q    q    sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm5  o1    o2    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6  o2    o1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Integration capacitors
+* Gate capacitors hold their value across the corners, where a MIM is 11 %
+* high at ss_cold, which sets the decision time, and 11 % low at ff_hot, which
+* sets the pair's noise. Their channels stay inverted while p and q integrate.
+xcp  vdda  p     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 12 fF: pair noise 0.2 LSB at ff_hot, decision under 100 ns at ss_cold
+xcq  vdda  q     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Reset to ground
 xr1  p     clkb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the reset half lasts 2 us

@@ -431,6 +431,11 @@ def comparator_rows():
                                        "B": ("vdda", "down")}, None),
             ("comp_switch", 3.83, False, {"L": ("nt", "down"), "G": ("clkb", "down"),
                                           "B": ("vdda", "down")}, "RB")]
+    # Integration capacitors at the ends of the tail row, 2 um clear of the
+    # bias mirror's n-well, each with its gate on the p or q track above
+    cap_x = 10.66
+    tail += [("comp_cap", -cap_x, True, {"G": ("p", "up"), "B": ("vdda", "down")}, "LRB"),
+             ("comp_cap", cap_x, False, {"G": ("q", "up"), "B": ("vdda", "down")}, "LRB")]
     # Latch halves mirrored about the centre, each with the inverter that it drives
     # on the outside, so that o1 and o2 stay inside one channel
     inverter_x = LATCH_X + 1.54 + 2.5 + 1.54
