@@ -8,8 +8,8 @@
 * Tail
 * ------------------------------------------------------------------------------
 xmb  ibias ibias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58   $ takes the 2 uA from alars_bias, long for mirror accuracy
-xmsw nt    clkb  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ drop of a few mV at 1 uA
-xmt  s     ibias nt   vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA, matched to xmb
+xmsw nt    clkb  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ drop of a few mV at 2 uA
+xmt  s     ibias nt   vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA, charges xcp and xcq within the decision time
 
 * ------------------------------------------------------------------------------
 * Input pair and latch
@@ -24,10 +24,12 @@ xm5  o1    o2    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.
 xm6  o2    o1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Integration capacitors
-* Gate capacitors hold their value across the corners, where a MIM is 11 %
-* high at ss_cold, which sets the decision time, and 11 % low at ff_hot, which
-* sets the pair's noise. Their channels stay inverted while p and q integrate.
-xcp  vdda  p     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 12 fF: pair noise 0.2 LSB at ff_hot, decision under 100 ns at ss_cold
+* The pair's noise falls with the time that p and q take to reach the latch
+* threshold. Gate capacitance is used because it keeps its value across the
+* corners, while a MIM is 11 % high at ss_cold, where the decision time is set,
+* and 11 % low at ff_hot, where the noise is. The channels stay inverted while
+* p and q integrate.
+xcp  vdda  p     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 12 fF, pair noise 0.2 LSB at ff_hot within the 100 ns decision
 xcq  vdda  q     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Reset to ground
