@@ -104,13 +104,16 @@ The findings of the first review are listed in this table.
    * - DR-14
      - the mux switched on the hold edge disturbs the fourth calibration sample
      - minor
-     - the mux switches half a cycle later
-     - the converter prints the four calibration codes
+     - the mux returns to sense on the rising edge that starts the fourth
+       calibration conversion's cycle 3, with the hold open and the comparator in
+       reset (R3-7 replaces the first fix, half a cycle later)
+     - the converter prints the four calibration codes; the controller's logic
+       check holds the release edge
    * - DR-15
      - level shifter at vccd 1.62 V with vdda 3.6 V is outside the corners
      - minor
      - checked at the crossings
-     - pending: the crossing runs outside CI
+     - make crossings runs every block bench there (doc/crossings.md, R3-12)
    * - DR-16
      - an en low pulse under 2 cycles can be missed
      - minor
@@ -147,8 +150,8 @@ checked with the shortest simulation that could show it where the part exists.
        calibrated at 0.6 V only, which leaves a gain and linearity error that no
        budget holds
      - serious
-     - the comparator tail current is set from alars_bias (1 uA), so the pair's
-       overdrive varies little with level; measured span at most 0.17 LSB and bow at
+     - the comparator tail current is set from alars_bias (1 uA, and 2 uA since
+       R3-6), so the pair's overdrive varies little with level; measured span at most 0.17 LSB and bow at
        most 0.04 LSB over 20 samples at each corner (run A of the README)
      - comparator_offset finds the threshold at 0.225, 0.6 and 0.975 V in every
        mismatch sample and prints level_span_lsb and level_bow_lsb (own rows)
@@ -160,3 +163,130 @@ checked with the shortest simulation that could show it where the part exists.
        buffer from transistor sweeps at each corner
      - amp_transfer and sh_track sweep the blocks now; the model that uses them is
        pending
+
+4 Review of the first release
+=============================
+
+The findings below are those of "Design review of the ALARS plan", section "Review of the
+first release and of the plan's changes", which reviewers outside this project made by
+reading the first release's netlists and benches and by running its chain. R3-1 to R3-6
+carry that document's numbers, and R3-7 onward number its minor findings in the order it
+lists them. The runs named in the last column are those of the README, section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - the power chain stops 76 cycles after release, so the average over the
+       conversion after the first valid code (318.8 to 368.8 us) was cut at
+       331.7 us without a warning
+     - serious
+     - the power chain runs 88 cycles; the bench exits with an error when its
+       window passes the last time point, and prints the reference load as vref_uw
+     - power: window 318.76 to 368.76 us in a transient to 381.67 us, «POWER»;
+       tests/test_power_window.py holds the window check
+   * - R3-2
+     - no chain run had mismatch, so calibration never met a real offset
+     - serious
+     - chain_mismatch, a command bench: per mismatch sample one run from enable
+       that calibrates once and converts 192, 512 and 832; own row chain_cal_error
+       (1.5 LSB, 2 samples at each corner)
+     - «CHAIN»
+   * - R3-3
+     - with the start-up device's gate slipped onto nb the bias still started in
+       10 to 31 us, from the displacement current of the 1 us supply ramp
+     - serious
+     - bias_startup starts from a 1 ms supply ramp, and from the supply already up
+       with nb at 0 and pb at vdda by .ic; a copy that never reaches 1 uA reads as
+       never started
+     - good bias «STARTUP»; the fault bias_startup_gate now reads 1201, 1201 and
+       334 us at tt, ss_cold and ff_hot and is caught at every corner (run G)
+   * - R3-4
+     - no row held the offsets that calibration absorbs; the subtractor alone had
+       about 17 LSB sigma at ss_cold against a 12 LSB share
+     - serious
+     - diffamp_offset prints the offset at vsh; own rows front_offset_sigma
+       (12.4 LSB) and comparator_offset_sigma (5 LSB), 20 samples at each corner.
+       The op-amp's input pair is twice as wide and its folding sinks and load
+       mirror longer
+     - offset_amp sigma before: 13.6, 15.7 and 13.1 LSB at tt, ss_cold and ff_hot
+       (20 samples, first release). After: front end at vsh «FRONTSIG»; comparator
+       «CMPSIG»
+   * - R3-5
+     - every setting sits at a code centre, so an analog error under 0.5 LSB reads
+       as 0; the stored offset printed for a clamped code was raw less the clamped
+       code
+     - serious
+     - the converter prints the held level and the ladder level at each bit-0
+       decision, the analog error and the linearity of each setting, and the stored
+       offset by the controller's own rule
+     - converter prints analog_error_lsb and analog_linearity_lsb for every setting
+       «ANALOG»; tests/test_readout.py
+   * - R3-6
+     - .noise on the schematic gave 0.43 to 0.59 LSB rms besides quantisation
+       against a 0.33 LSB share: the subtractor as held 0.37 LSB and the buffer at
+       vsh 0.29 LSB at tt, with the bias generator behind much of both
+     - serious
+     - every op-amp's mirror gates sit behind a 1 Mohm and 2 pF filter; a 300 kohm
+       resistor between track switch and hold capacitor; a 20 kohm and 2 pF filter
+       after the buffer, outside its loop; «NOISEFIX»
+     - noise, a deck with own row noise_total (0.33 LSB) at every corner «NOISE»
+   * - R3-7
+     - the mux left calibration on the falling edge that starts the MSB decision
+     - minor
+     - the mux returns to sense on the rising edge that starts the fourth
+       calibration conversion's cycle 3, a cycle after the hold opens, with the
+       comparator in reset
+     - the controller's logic check holds the edge; the planted fault
+       raw_without_half_lsb is still caught by it (run G)
+   * - R3-8
+     - sh_droop, amp_transfer and diffamp_offset left vsh without the comparator;
+       ladder_dc held the comparator in reset only; sh_track drove the hold from an
+       ideal source
+     - minor
+     - the comparator loads vsh in all three; ladder_dc clocks its comparator and
+       prints the kick on vdac; sh_track drives the hold from bridge, mux and
+       subtractor
+     - sh_track «SHTRACK»; sh_droop «DROOP»; ladder_dc kick_lsb «KICK»
+   * - R3-9
+     - ladder switches halved from the MSB down, a rule for current-mode ladders;
+       in a voltage-mode R-2R every leg is 2R
+     - minor
+     - one switch pair on every leg, the series units 0.2 um longer to carry Ron/2
+     - ladder_dc at ss_cold, first release: DNL of the MSB step -0.048 LSB, INL
+       0.120 LSB, register 0 at 0.432 LSB; equal switches: «LADDER»
+   * - R3-10
+     - a layout fault must sit in a configuration of kind analog with a build key
+     - minor
+     - pair_drain_crossed, a crossed drain in the comparator's input pair, in
+       signoff/alars_comparator.toml with fails = "lvs" and build = "make layout"
+     - caught by LVS in run G
+   * - R3-11
+     - a fault in a circuit must move a model figure by more than the SNDR margin
+     - minor
+     - comes with the model
+     - pending: faults
+   * - R3-12
+     - the crossings lacked ff at 105 C with both supplies low
+     - minor
+     - make crossings runs the block benches and the converter at 192 and 832 at
+       five crossings
+     - doc/crossings.md «CROSS»
+   * - R3-13
+     - the CPU table lacked the chain mismatch runs
+     - minor
+     - the README's CPU table counts every run of CI
+     - README section 2, run G
+   * - R3-14
+     - on a fresh clone `make test` stopped with "No module named pytest",
+       because only .ci/run installed it
+     - minor
+     - make builds build/venv with numpy and pytest for the tests and the command
+       benches; .ci/run calls make test and make signoff
+     - run G, on a clean clone with an empty HOME
