@@ -85,7 +85,7 @@ rcinp  cins   inp_c 2k
 vcinn  cinns  0 {vmid}
 rcinn  cinns  inn_c 40k
 xcdacc inn_c  0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17.6
-itailc vdda   s_c 2u
+itailc vdda   s_c 2.4u
 xpc1   p_c    inp_c s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpc2   q_c    inn_c s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 rpc    p_c    0 20k

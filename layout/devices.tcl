@@ -16,7 +16,7 @@ set devices {
     comp_pair      pfet_g5v0d10v5    {w 6 l 1 nf 1 viagr 100}
     comp_bias      pfet_g5v0d10v5    {w 4 l 2 nf 1 viagr 100}
     comp_switch    pfet_g5v0d10v5    {w 4 l 0.5 nf 1 viagr 100}
-    comp_tail      pfet_g5v0d10v5    {w 4 l 2 nf 1 viagr 100}
+    comp_tail      pfet_g5v0d10v5    {w 4.8 l 2 nf 1 viagr 100}
     comp_cap       pfet_g5v0d10v5    {w 4 l 1 nf 1 viagr 100}
     comp_latchp    pfet_g5v0d10v5    {w 0.5 l 0.5 nf 1 viagr 100}
     comp_latchn    nfet_g5v0d10v5    {w 1 l 0.5 nf 1 viagr 100}
