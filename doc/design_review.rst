@@ -150,8 +150,9 @@ checked with the shortest simulation that could show it where the part exists.
        calibrated at 0.6 V only, which leaves a gain and linearity error that no
        budget holds
      - serious
-     - the comparator tail current is set from alars_bias (1 uA, and 2 uA since
-       R3-6), so the pair's overdrive varies little with level; measured span at most 0.17 LSB and bow at
+     - the comparator tail current is set from alars_bias (1 uA at first, 2 uA
+       since R3-6 and 2.4 uA since the crossings), so the pair's overdrive varies
+       little with level; measured span at most 0.17 LSB and bow at
        most 0.04 LSB over 20 samples at each corner (run A of the README)
      - comparator_offset finds the threshold at 0.225, 0.6 and 0.975 V in every
        mismatch sample and prints level_span_lsb and level_bow_lsb (own rows)
