@@ -190,15 +190,18 @@ lists them. The runs named in the last column are those of the README, section 2
      - serious
      - the power chain runs 88 cycles; the bench exits with an error when its
        window passes the last time point, and prints the reference load as vref_uw
-     - power: window 318.76 to 368.76 us in a transient to 381.67 us, «POWER»;
+     - power: window 318.76 to 368.76 us in a transient to 381.67 us, 215.35 uW
+       at tt, with the reference load printed apart as vref_uw, 32.58 uW (run G);
        tests/test_power_window.py holds the window check
    * - R3-2
      - no chain run had mismatch, so calibration never met a real offset
      - serious
      - chain_mismatch, a command bench: per mismatch sample one run from enable
        that calibrates once and converts 192, 512 and 832; own row chain_cal_error
-       (1.5 LSB, 2 samples at each corner)
-     - «CHAIN»
+       (1.5 LSB, 5 samples at each corner; the first two draws put only -0.1
+       and -5.0 LSB at vsh at tt)
+     - in run G the 15 samples stored offsets from -20 to +9 LSB, and every
+       calibrated error was 0 or 0.5 LSB; tests/test_readout.py holds the fit
    * - R3-3
      - with the start-up device's gate slipped onto nb the bias still started in
        10 to 31 us, from the displacement current of the 1 us supply ramp
@@ -206,8 +209,9 @@ lists them. The runs named in the last column are those of the README, section 2
      - bias_startup starts from a 1 ms supply ramp, and from the supply already up
        with nb at 0 and pb at vdda by .ic; a copy that never reaches 1 uA reads as
        never started
-     - good bias «STARTUP»; the fault bias_startup_gate now reads 1201, 1201 and
-       334 us at tt, ss_cold and ff_hot and is caught at every corner (run G)
+     - good bias started in 0.48, 0.55 and 0.38 us at tt, ss_cold and ff_hot, from
+       the zero-current state and within the ramp; the fault bias_startup_gate now
+       reads 1201, 1201 and 339 us at tt, ss_cold and ff_hot and is caught at every corner (run G)
    * - R3-4
      - no row held the offsets that calibration absorbs; the subtractor alone had
        about 17 LSB sigma at ss_cold against a 12 LSB share
@@ -217,8 +221,9 @@ lists them. The runs named in the last column are those of the README, section 2
        The op-amp's input pair is twice as wide and its folding sinks and load
        mirror longer
      - offset_amp sigma before: 13.6, 15.7 and 13.1 LSB at tt, ss_cold and ff_hot
-       (20 samples, first release). After: front end at vsh «FRONTSIG»; comparator
-       «CMPSIG»
+       (20 samples, first release). After: front end at vsh 8.48, 9.17 and 8.15 LSB; comparator
+       4.51, 4.27 and 4.99 LSB (run G); 60 samples at ff_hot gave 4.53 LSB
+       (README section 2)
    * - R3-5
      - every setting sits at a code centre, so an analog error under 0.5 LSB reads
        as 0; the stored offset printed for a clamped code was raw less the clamped
@@ -228,16 +233,23 @@ lists them. The runs named in the last column are those of the README, section 2
        decision, the analog error and the linearity of each setting, and the stored
        offset by the controller's own rule
      - converter prints analog_error_lsb and analog_linearity_lsb for every setting
-       «ANALOG»; tests/test_readout.py
+       (run G): analog_error_lsb 0.90, 0.23 and 1.53 LSB and analog_linearity_lsb
+       0.023, 0.010 and 0.068 LSB at tt, ss_cold and ff_hot. The analog error
+       carries the comparator's own offset, which vsh less vdac leaves out and the
+       stored offset holds (note "converter: the analog position carries the
+       comparator's own offset"); tests/test_readout.py
    * - R3-6
      - .noise on the schematic gave 0.43 to 0.59 LSB rms besides quantisation
        against a 0.33 LSB share: the subtractor as held 0.37 LSB and the buffer at
        vsh 0.29 LSB at tt, with the bias generator behind much of both
      - serious
-     - every op-amp's mirror gates sit behind a 1 Mohm and 2 pF filter; a 300 kohm
+     - every op-amp's mirror gates sit behind a 1 Mohm and 2 pF filter; a 230 kohm
        resistor between track switch and hold capacitor; a 20 kohm and 2 pF filter
-       after the buffer, outside its loop; «NOISEFIX»
-     - noise, a deck with own row noise_total (0.33 LSB) at every corner «NOISE»
+       after the buffer, outside its loop; the comparator's tail at 2.4 uA with about 12 fF of
+       pmos gate on each of p and q; 0.6 pF on the ladder output
+     - noise, a deck with own row noise_total (0.33 LSB) at every corner: 0.246, 0.193 and 0.324 LSB at tt, ss_cold and ff_hot (run
+       G); at ff_hot the subtractor gives 0.230, kT/C 0.046, the buffer 0.071, the
+       ladder 0.072 and the pair 0.200 LSB
    * - R3-7
      - the mux left calibration on the falling edge that starts the MSB decision
      - minor
@@ -254,14 +266,20 @@ lists them. The runs named in the last column are those of the README, section 2
      - the comparator loads vsh in all three; ladder_dc clocks its comparator and
        prints the kick on vdac; sh_track drives the hold from bridge, mux and
        subtractor
-     - sh_track «SHTRACK»; sh_droop «DROOP»; ladder_dc kick_lsb «KICK»
+     - sh_track 0.0084, 0.0079 and 0.0132 LSB at tt, ss_cold and ff_hot; sh_droop
+       0.063, 0.055 and 0.074 LSB at 105 C; ladder_dc kick_lsb 16.0, 10.7 and 23.1
+       LSB, the largest departure of vdac while the comparator evaluates, with
+       ladder_settling, timed from the edge that ends each evaluation, at most
+       428 ns (run G)
    * - R3-9
      - ladder switches halved from the MSB down, a rule for current-mode ladders;
        in a voltage-mode R-2R every leg is 2R
      - minor
      - one switch pair on every leg, the series units 0.2 um longer to carry Ron/2
      - ladder_dc at ss_cold, first release: DNL of the MSB step -0.048 LSB, INL
-       0.120 LSB, register 0 at 0.432 LSB; equal switches: «LADDER»
+       0.120 LSB, register 0 at 0.432 LSB; equal switches, extracted: DNL -0.005, +0.012 and -0.047 LSB, INL 0.039,
+       0.035 and 0.043 LSB, register 0 at 0.5000, 0.4999 and 0.5004 LSB at tt,
+       ss_cold and ff_hot (run G)
    * - R3-10
      - a layout fault must sit in a configuration of kind analog with a build key
      - minor
@@ -278,7 +296,11 @@ lists them. The runs named in the last column are those of the README, section 2
      - minor
      - make crossings runs the block benches and the converter at 192 and 832 at
        five crossings
-     - doc/crossings.md «CROSS»
+     - doc/crossings.md, run H: every row met at the five crossings but
+       model_agreement, which is not built. comparator_decision, judged there too,
+       read 100.77 ns at ss_cold_vdda_high with the 2 uA tail and 90.6 ns with
+       2.4 uA, and stays as the own row comparator_decision_vdda_high; the
+       passives case of sh_track stands in signoff/pending as crossing_sh_track
    * - R3-13
      - the CPU table lacked the chain mismatch runs
      - minor

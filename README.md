@@ -42,86 +42,157 @@ The blocks are listed in this table. Each is one hand-written SPICE subcircuit.
 | block | file | function |
 |---|---|---|
 | alars_bias | circuits/alars_bias.sp | constant-gm bias with start-up |
-| alars_opamp | circuits/alars_opamp.sp | two-stage Miller op-amp, PMOS input |
+| alars_opamp | circuits/alars_opamp.sp | two-stage Miller op-amp, PMOS input, mirror gates behind a 1 Mohm and 2 pF filter |
 | alars_input_mux | circuits/alars_input_mux.sp | sense and calibration input selection |
 | alars_subtractor | circuits/alars_subtractor.sp | gain 8, output centred at VREF/2 |
-| alars_sample_hold | circuits/alars_sample_hold.sp | switch, dummy, MIM hold capacitor, unity buffer |
-| alars_comparator | circuits/alars_comparator.sp | PMOS-input dynamic latch with output latch |
+| alars_sample_hold | circuits/alars_sample_hold.sp | switch, dummy, 230 kohm series resistor, MIM hold capacitor, unity buffer, 20 kohm and 2 pF output filter |
+| alars_comparator | circuits/alars_comparator.sp | PMOS-input dynamic latch with output latch, drawn |
 | alars_level_up, alars_level_down | circuits/ | core to analog supply and back |
-| alars_ladder | circuits/alars_ladder.sp | 10-bit R-2R with half-LSB stage |
+| alars_ladder | circuits/alars_ladder.sp | 10-bit R-2R with half-LSB stage and 0.6 pF output capacitor, drawn |
 | alars_top | circuits/alars_top.sp | the macro netlist |
 | alars_sar_ctrl | rtl/alars_sar_ctrl.sv | sequencing, calibration, offset subtraction |
 
+### 1.1 The drawn core
+
+The ladder, with its switches and bit inverters, and the comparator are drawn by one
+klayout.db script, layout/alars_layout.py, from kit device cells that Magic's own device
+generators write (layout/devices.tcl). `make layout` writes both cells to build/layout.
+The ladder's resistor units stand in one array, all in one orientation, with dummies at
+both ends and the MSB legs placed symmetrically about the centre; each leg's switches
+and bit inverter sit beside it, with the 0.6 pF MIM at vdac. The comparator's input pair
+is common-centroid with dummies, the latch is mirrored about the centre, and the clocked
+tail sits between them. signoff/alars_ladder.toml and signoff/alars_comparator.toml run
+DRC in the kit's KLayout deck and in Magic, LVS by Netgen and capacitance extraction on
+each cell. In signoff/alars.toml both cells are simulated as their extracted netlists
+with wire capacitance in every bench that holds them; the other blocks are schematics
+with estimated wire loads. The pictures below are written from the GDS by
+layout/pictures.py (`make pictures`). The areas are those that signoff printed in run G
+(section 2).
+
+| cell | area | picture |
+|---|---|---|
+| alars_ladder | 67,245 um2 | doc/alars_ladder.png |
+| alars_comparator | 1,771 um2 | doc/alars_comparator.png |
+
 ## 2 Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from one run,
-named in the last column. Run A is .ci/run on a clean clone of commit 7bdfcbd on
-2026-12-23, which took 1159 s of wall time on 8 cores for the build, the tests, 24 converter runs,
-120 mismatch samples, one power run, 22 short block and logic runs, and the fault
-runs. Run B is `signoff sim signoff/alars.toml converter --corner tt` on the working
-tree of commit 9320b5d, whose circuits are those of run A.
+Every figure below comes from one run, named in the last column.
+
+- Run G is .ci/run on a clean clone of commit 963d1f7 on 2026-12-24, with an empty HOME.
+  It took 1096 s of wall time on 8 cores and 7,791 s of CPU time (user and system time of
+  .ci/run and all its children, from /usr/bin/time): the build, the tests, 24 converter
+  runs, 15 chain mismatch runs, 120 offset samples, one power run, the short block and
+  logic runs, the sign-off of the two drawn cells and the fault runs.
+- Run H is `make crossings` on commit 1860ce2, whose circuits are those of run G, on
+  2026-12-24. Its figures, failures included, are in doc/crossings.md.
+- Run A is .ci/run on a clean clone of commit 7bdfcbd on 2026-12-23, the first release,
+  every block a schematic. It took 1159 s of wall time on 8 cores.
+
+In run G the ladder and the comparator are simulated as their extracted netlists, with
+wire capacitance, in every bench that holds them, and every other block as its
+schematic with estimated wire loads. The column "view" says "extracted core" where the
+row's bench holds either drawn cell. signoff's own table calls every such row "met on
+the schematic", since some block of its bench is still a schematic.
 
 The binding rows of the specification are listed in this table, worst case over the
 corners tt, ss_cold and ff_hot unless a corner is named.
 
-| row | limit | result | where | run |
-|---|---|---|---|---|
-| eight-point error, whole chain | 1.5 LSB | 0.73 LSB (0 at tt and ss_cold) | ff_hot, schematic | A |
-| conversion at typical | 1.5 LSB | 0 LSB | tt, schematic | A |
-| gain error | ±1 %FS | −0.20 %FS (0 at tt and ss_cold) | ff_hot | A |
-| first valid code after enable | 80 cycles | 73 cycles | every corner | A |
-| power from both supplies | 280 uW | 141.9 uW | tt | A |
-| amplifier offset before calibration, 20 samples | ±64 LSB | −39.4 to +23.2 LSB | ss_cold | A |
-| comparator offset before calibration, 20 samples | ±64 LSB | −3.3 to +18.4 LSB | ff_hot | A |
-| subtractor loop phase margin | 55 deg | 78.9 deg | ff_hot | A |
-| hold buffer loop phase margin | 55 deg | 77.2 deg | tt | A |
-| bias start-up | 50 us | 0.46 us | ss_cold | A |
-| controller bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | A |
-| hold droop at 105 C (stretch) | 0.5 LSB | 0.10 LSB | ff_hot | A |
-| SNDR, model agreement, flow, INL (stretch) | | not built yet | | |
+| row | limit | result | where | view | run |
+|---|---|---|---|---|---|
+| eight-point error, whole chain | 1.5 LSB | 0.64 LSB (0 at tt, 0.43 at ff_hot) | ss_cold | extracted core | G |
+| conversion at typical | 1.5 LSB | 0 LSB | tt | extracted core | G |
+| gain error | ±1 %FS | −0.31 %FS (0 at tt, +0.16 at ss_cold) | ff_hot | extracted core | G |
+| first valid code after enable | 80 cycles | 73 cycles | every corner | extracted core | G |
+| power from both supplies | 280 uW | 215.4 uW | tt | extracted core | G |
+| amplifier offset before calibration, 20 samples | ±64 LSB | −21.3 to +15.9 LSB | ss_cold | extracted core | G |
+| comparator offset before calibration, 20 samples | ±64 LSB | −3.2 to +14.0 LSB | ff_hot | extracted core | G |
+| subtractor loop phase margin | 55 deg | 80.5 deg | ff_hot | schematic | G |
+| hold buffer loop phase margin | 55 deg | 83.4 deg | ff_hot | extracted core | G |
+| bias start-up, from a 1 ms ramp and from the zero-current state | 50 us | 0.55 us | ss_cold | extracted core | G |
+| controller bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | logic | G |
+| hold droop at 105 C (stretch) | 0.5 LSB | 0.074 LSB | ff_hot | extracted core | G |
+| SNDR, model agreement, flow, INL (stretch) | | not built yet | | | |
 
-The rows that the project added from its design review are listed in this table.
+Of the power, the analog supply takes 214.72 uW, the core supply's drivers and shifters
+0.20 uW and the controller 0.43 uW. The reference carries a further 32.58 uW into the
+ladder and the subtractor's divider, which the power row leaves out (run G).
 
-| row | limit | result | where | run |
-|---|---|---|---|---|
-| calibration against conversion path gain (DR-1) | ±0.2 % | −0.11 to +0.14 % | ff_hot | A |
-| subtractor nonlinearity, 0.075 to 1.125 V (DR-2) | 0.1 LSB | 0.057 LSB | ff_hot | A |
-| buffer nonlinearity, 0.075 to 1.125 V (DR-2) | 0.1 LSB | 0.005 LSB | ff_hot | A |
-| hold track error after two cycles (DR-3) | 0.05 LSB | 0.048 LSB | ff_hot | A |
-| ladder MSB step error (DR-9) | ±0.3 LSB | −0.048 LSB | ss_cold | A |
-| ladder INL (DR-9) | 0.3 LSB | 0.12 LSB | ss_cold | A |
-| ladder level of register 0 and 1023 (DR-12) | 0.4 to 0.6, 1022.5 to 1024.5 LSB | 0.43, 1023.47 LSB | ss_cold | A |
-| ladder settling to 0.05 LSB | 2000 ns | 284 ns | ss_cold | A |
-| comparator threshold change, 0.225 to 0.975 V, 20 samples | ±1 LSB | −0.17 LSB | tt | A |
-| comparator threshold bow at 0.6 V, 20 samples | ±0.25 LSB | 0.039 LSB | tt | A |
+The rows that the project added are listed in this table: those from the design reviews
+and those of the drawn cells' own configurations.
 
-Each converter run, one bridge setting from power-up to the first valid code, simulates
-343 kit devices over 76 clock cycles in about 37,000 time points and took 93 to 98 s of
-CPU time in run B. Run C, .ci/run on a clean clone of commit 9320b5d, gave the same
-figures as run A in 1009 s of wall time, and there, with every core shared, the same
-runs took 134 to 142 s of CPU time each. Run E, .ci/run on a clean clone of commit b1a4b21
-on 2026-12-24, gave the same figures as run A in 971 s of wall time, with the same count
-of runs; its 24 converter runs, all started together on the 8 cores, took 144 to 150 s of
-CPU time and 520 to 552 s of wall time each. Run F, .ci/run on a clean clone of commit
-634b335 on 2026-12-24, gave the same figures again in 927 s of wall time, its converter
-runs taking 132 to 139 s of CPU time and 448 to 511 s of wall time each. The power bench adds the synthesised controller alone, 426 cells and
-4,251 devices, over 14 cycles at 240 kHz after a fast-clocked start. Its power is 1.95 uW
-of the 141.9 uW, and the analog supply takes 139.9 uW.
+| row | limit | result | where | view | run |
+|---|---|---|---|---|---|
+| calibration against conversion path gain (DR-1), 20 samples | ±0.2 % | −0.12 to +0.14 % | ss_cold, ff_hot | extracted core | G |
+| subtractor nonlinearity, 0.075 to 1.125 V (DR-2) | 0.1 LSB | 0.044 LSB | ff_hot | extracted core | G |
+| buffer nonlinearity, 0.075 to 1.125 V (DR-2) | 0.1 LSB | 0.0043 LSB | ff_hot | extracted core | G |
+| hold track error after two cycles (DR-3) | 0.05 LSB | 0.013 LSB | ff_hot | extracted core | G |
+| ladder MSB step error (DR-9) | ±0.3 LSB | −0.047 LSB | ff_hot | extracted core | G |
+| ladder INL (DR-9) | 0.3 LSB | 0.043 LSB | ff_hot | extracted core | G |
+| ladder level of register 0 and 1023 (DR-12) | 0.4 to 0.6, 1022.5 to 1024.5 LSB | 0.4999 to 0.5004, 1023.48 LSB | ss_cold, ff_hot | extracted core | G |
+| ladder settling to 0.05 LSB | 2000 ns | 428 ns | ss_cold | extracted core | G |
+| comparator threshold change, 0.225 to 0.975 V, 20 samples | ±1 LSB | −0.27 LSB | ss_cold | extracted core | G |
+| comparator threshold bow at 0.6 V, 20 samples | ±0.25 LSB | 0.086 LSB | ss_cold | extracted core | G |
+| calibrated error of the chain, 5 samples (R3-2) | 1.5 LSB | 0.5 LSB | every corner | extracted core | G |
+| noise at the decision besides quantisation (R3-6) | 0.33 LSB | 0.324 LSB (0.246 at tt, 0.193 at ss_cold) | ff_hot | extracted core | G |
+| front end offset sigma at vsh, 20 samples (R3-4) | 12.4 LSB | 9.17 LSB | ss_cold | extracted core | G |
+| comparator offset sigma, 20 samples (R3-4) | 5 LSB | 4.99 LSB (4.51 at tt, 4.27 at ss_cold) | ff_hot | extracted core | G |
+| comparator decision, 10 LSB overdrive | 100 ns | 85.8 ns (60.6 at tt, 42.6 at ff_hot) | ss_cold | extracted cell | G |
+| comparator decision with vdda at 3.6 V | 100 ns | 90.6 ns | ss_cold | extracted cell | G |
+| ladder INL, ladder alone | 0.3 LSB | 0.043 LSB | ff_hot | extracted cell | G |
+
+In the 15 chain mismatch runs the controller stored offsets from −20 to +9 LSB (−4, −4,
+−16, +8 and −19 LSB at tt), and every calibrated error was 0 or 0.5 LSB (run G).
+
+The comparator's offset sigma stands close to its limit in run G. The mismatch draws of
+a drawn cell follow the order of its extracted devices, so they change whenever the
+drawing does; across the variants tried in this release, 20-sample sets at ff_hot read
+from 3.6 to 5.4 LSB. 60 samples of the design of run G at ff_hot, by
+`signoff sim signoff/alars.toml comparator_offset --corner ff_hot --samples 60` on
+commit f0b6f28, gave 4.53 LSB; with that sigma a fresh set of 20 reads above 5 LSB about
+one time in five.
+
+### 2.1 CPU time of CI
+
+The runs of run G are counted in this table. For the converter and the chain mismatch
+bench the time is the CPU time that each run printed; the converter prints the slowest
+of its eight. For the decks it is the time from each run's deck to the end of its log,
+with every core shared, so it is an upper bound of the CPU time. The power run's CPU
+time comes from /usr/bin/time around `signoff sim signoff/alars.toml power --corner tt`
+on commit 963d1f7 alone. The last row is the measured total.
+
+| runs | count | one run | core-minutes |
+|---|---|---|---|
+| converter, extracted core, 76 cycles | 8 settings x 3 corners | at most 166 to 172 s CPU | at most 69 |
+| chain mismatch, 98 cycles | 5 samples x 3 corners | 125 to 147 s CPU | 34 |
+| power: chain over 88 cycles, controller as kit cells over 14 cycles | 1 | 360 s CPU, with its extraction and set-up | 6 |
+| comparator_offset, extracted comparator | 20 samples x 3 corners, and 4 in its own configuration | 9 to 40 s | at most 35 |
+| diffamp_offset | 20 samples x 3 corners | 0.5 to 3.4 s | at most 2 |
+| noise, ladder_dc (twice), sh_track, sh_droop, amp_transfer, bias_startup, both loops | 27 | 2 to 109 s | at most 13 |
+| faults: bias_startup_gate and miller_cap_decimal at 3 corners, pair_drain_crossed by LVS, raw_without_half_lsb in the logic check | 8 | | at most 1 |
+| the rest: builds, tests, logic check, DRC, LVS and extraction of both cells, signoff's own work | | | the remainder |
+| total, measured | | | 130 |
+
+The total stays under the 200 core-minutes that CI may take. On a machine with 2 cores the
+same work would need about 65 minutes of wall time, an estimate from the total, not a run.
 
 ## 3 Building and testing
 
 The project needs the tools of the machine image: ngspice 45, Verilator, Icarus Verilog,
-Yosys, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`. The sign-off
+Yosys, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), the SKY130 kit under
+$PDK_ROOT, and the sign-off command `signoff`. The sign-off
 command is a tool that the project needs and does not contain. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller's d_cosim library with Verilator, its sky130_fd_sc_hd netlist with Yosys, and the Python environment build/venv |
+| `make` | builds the controller's d_cosim library with Verilator, its sky130_fd_sc_hd netlist with Yosys, the Python environment build/venv and the drawn core's GDS |
 | `make test` | the project's test command: pytest on the measurement code and the controller's logic check in Icarus |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
 | `make sim BENCH=ladder_dc CORNER=tt` | one bench at one corner while designing |
+| `make layout` | draws the ladder and the comparator into build/layout with KLayout and Magic |
+| `make pictures` | writes doc/alars_ladder.png and doc/alars_comparator.png from the GDS |
+| `make crossings` | the block benches and the converter at 192 and 832 at the five crossings, into doc/crossings.md; not part of CI; run H took 252 s of wall time with `CROSSINGS_JOBS=7` (4 jobs unless set) |
 
 Each of these commands builds what it needs first. The Python environment is a venv made
 with the machine's python3 and its own packages, into which pip installs numpy and pytest

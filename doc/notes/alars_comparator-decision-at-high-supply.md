@@ -68,3 +68,21 @@ total 0.3243 LSB (0.3246 before), against 0.33 LSB.
 
 Runs on 2026-12-24, each in its own run folder: the crossing run named above, the
 scratch trials, and the sign-off and simulation runs named in this section.
+
+## 5 Offset sigma near its limit
+
+In run G of the README (a clean clone of commit 963d1f7), comparator_offset_sigma read
+4.51, 4.27 and 4.99 LSB at tt, ss_cold and ff_hot, against 5 LSB. The mismatch draws
+of the drawn comparator follow the order of its extracted devices, so any change to
+the drawing gives new draws: the 20-sample sets at ff_hot read 4.47 LSB with the 2 uA
+tail, 4.99 LSB with 2.4 uA, 3.59 LSB in a trial with 2.2 uA (xmt w=4.4), and 5.43 LSB
+in a trial with the input pair widened from w=12 to w=18, which also slowed the
+decision at ss_cold with vdda at 3.6 V to 100.6 ns. These figures do not separate the
+design's effect from the draw's. 60 samples of the design of run G at ff_hot gave
+4.53 LSB. With that sigma, a fresh set of 20 reads above 5 LSB about one time in five,
+so the row is met on its seeds with little margin. The largest contributor (pair,
+latch or inverters) has not been traced; the trials above were undone.
+
+Runs for this section: `signoff sim signoff/alars.toml comparator_offset --corner
+ff_hot` for each trial, and the same with `--samples 60` on commit f0b6f28, on
+2026-12-24.
