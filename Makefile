@@ -61,9 +61,11 @@ test: all
 # ------------------------------------------------------------------------------
 # Sign-off, every configuration whole
 # ------------------------------------------------------------------------------
+# ALARS_SETTINGS limits the converter to a few settings for the crossings; the
+# eight-point rows are judged on all eight, so sign-off never inherits it.
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	  env -u ALARS_SETTINGS $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 # One bench at one corner while designing: make sim BENCH=ladder_dc CORNER=tt

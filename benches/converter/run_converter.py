@@ -49,13 +49,14 @@ def read_params(path):
 
 
 PARAMS = read_params(ROOT / "benches/alars_params.sp")
-SETTINGS = [int(PARAMS[f"setting{index}"]) for index in range(8)]
+ALL_SETTINGS = [int(PARAMS[f"setting{index}"]) for index in range(8)]
+SETTINGS = ALL_SETTINGS
 
 # The crossing runs convert a few of the eight settings only
 if os.environ.get("ALARS_SETTINGS"):
     chosen = [int(code) for code in os.environ["ALARS_SETTINGS"].split()]
-    if not chosen or any(code not in SETTINGS for code in chosen):
-        sys.exit(f"ALARS_SETTINGS must name some of the settings {SETTINGS}")
+    if not chosen or any(code not in ALL_SETTINGS for code in chosen):
+        sys.exit(f"ALARS_SETTINGS must name some of the settings {ALL_SETTINGS}")
     SETTINGS = chosen
 TCLK = 1 / PARAMS["fclk"]
 
@@ -273,6 +274,8 @@ def main():
     parents.write_text(netlist.build(PARENTS, cells))
     devices = netlist.device_count([cells.read_text(), parents.read_text()], "alars_top")
     print(f"devices = {devices}")
+    if len(SETTINGS) < len(ALL_SETTINGS):
+        print(f"# ALARS_SETTINGS: only the settings {' '.join(map(str, SETTINGS))} of the eight are converted")
 
     with concurrent.futures.ThreadPoolExecutor(workers(len(SETTINGS))) as pool:
         futures = {code: pool.submit(run_setting, code, work / f"setting_{code}", header, cells, parents, vccd) for code in SETTINGS}

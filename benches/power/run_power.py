@@ -73,7 +73,7 @@ def chain_power(work, header, cells, vdd, vccd):
     for key in ("t_valid0", "t_last", "chain_i_vdda", "chain_i_vccd", "chain_p_vref"):
         if key not in values:
             raise RuntimeError(f"chain run gave no {key}, see {work / 'chain/run.log'}")
-    power_window(values["t_valid0"], tclk, values["t_last"])
+    values["window"] = power_window(values["t_valid0"], tclk, values["t_last"])
 
     # source currents flow out of the positive node, so they read negative
     return -values["chain_i_vdda"] * vdd, -values["chain_i_vccd"] * vccd, values["chain_p_vref"], values
@@ -164,7 +164,7 @@ def main():
         controller_uw, devices, points = controller_part.result()
     analog_uw, drivers_uw, vref_uw, controller_uw = (value * 1e6 for value in (analog_uw, drivers_uw, vref_uw, controller_uw))
 
-    start, end = power_window(chain["t_valid0"], run_converter.TCLK, chain["t_last"])
+    start, end = chain["window"]
     print(f"# chain averaged from {start * 1e6:.2f} to {end * 1e6:.2f} us, transient ends at {chain['t_last'] * 1e6:.2f} us")
     print("# reference load (ladder and subtractor divider), not part of total_uw")
     print(f"vref_uw = {vref_uw:.2f}")
