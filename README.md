@@ -83,6 +83,10 @@ Every figure below comes from one run, named in the last column.
   .ci/run and all its children, from /usr/bin/time): the build, the tests, 24 converter
   runs, 15 chain mismatch runs, 120 offset samples, one power run, the short block and
   logic runs, the sign-off of the two drawn cells and the fault runs.
+- Run I is .ci/run on a clean clone of commit 85863d2 on 2026-12-24, with an empty HOME,
+  whose circuits and benches are those of run G. It gave the same figures in every row, in
+  1356 s of wall time and 9,919 s of CPU time; its converter runs took up to 238 to 245 s
+  of CPU each, against 166 to 172 s in run G, on the same work.
 - Run H is `make crossings` on commit 1860ce2, whose circuits are those of run G, on
   2026-12-24. Its figures, failures included, are in doc/crossings.md.
 - Run A is .ci/run on a clean clone of commit 7bdfcbd on 2026-12-23, the first release,
@@ -172,7 +176,8 @@ on commit 963d1f7 alone. The last row is the measured total.
 | the rest: builds, tests, logic check, DRC, LVS and extraction of both cells, signoff's own work | | | the remainder |
 | total, measured | | | 130 |
 
-The total stays under the 200 core-minutes that CI may take. On a machine with 2 cores the
+The total stays under the 200 core-minutes that CI may take; run I took 165 core-minutes for
+the same runs. On a machine with 2 cores the
 same work would need about 65 minutes of wall time, an estimate from the total, not a run.
 
 ## 3 Building and testing
