@@ -14,7 +14,7 @@ LAYOUT_GDS     := $(LAYOUT_DIR)/alars_ladder.gds $(LAYOUT_DIR)/alars_comparator.
 
 .PHONY: all venv test signoff sim crossings clean layout pictures
 
-all: cosim synth venv layout
+all: cosim synth venv layout model-sim
 
 -include Makefile.rtl
 

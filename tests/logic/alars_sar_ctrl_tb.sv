@@ -1,5 +1,5 @@
 // ==============================================================================
-// alars_sar_ctrl_tb.sv    self-checking Icarus testbench of the SAR controller
+// alars_sar_ctrl_tb.sv    self-checking testbench of the controller in the chain model
 // ==============================================================================
 
 `timescale 1ns / 1ps
@@ -13,11 +13,19 @@ module alars_sar_ctrl_tb;
   localparam realtime STROBE      = 100.0;
   localparam int      FIRST_VALID = 67;
   localparam int      FIRST_RESET = 73;
+  localparam real     GAIN        = 8.0;
+  localparam int      WATCHDOG    = 12000;
+
+  localparam int      SINE_CONVERSIONS = 200;
+  localparam real     SINE_CYCLES      = 3.0;
+  localparam real     SINE_AMPLITUDE   = 400.0;
+  localparam real     HELD_TOLERANCE   = 1.0e-6;
+  localparam real     PI               = 3.14159265358979323846;
 
   logic       clk   = 1'b0;
   logic       rst_n;
   logic       en    = 1'b0;
-  logic       cmp   = 1'b0;
+  real        vdiff = 0.0;
   logic [9:0] dac;
   logic       sample;
   logic       cal;
@@ -29,11 +37,11 @@ module alars_sar_ctrl_tb;
 
   always #(HALF_PERIOD) clk = ~clk;
 
-  alars_sar_ctrl dut (
+  alars_model dut (
     .clk          (clk),
     .rst_n        (rst_n),
     .en           (en),
-    .cmp          (cmp),
+    .vdiff        (vdiff),
     .dac          (dac),
     .sample       (sample),
     .cal          (cal),
@@ -45,28 +53,50 @@ module alars_sar_ctrl_tb;
   );
 
   // ----------------------------------------------------------------------------
-  // Analog chain model (levels in LSB at the comparator)
+  // Stimulus through the chain model (levels in LSB at the comparator)
   // ----------------------------------------------------------------------------
   real analog_offset = 0.0;
   real signal_level  = 0.0;
   real cal_step [4]  = '{0.0, 0.0, 0.0, 0.0};
   int  cal_index     = 0;
-  real held          = 512.0;
 
-  // The hold opens on the falling edge of sample and keeps what the mux gave then.
-  always @(negedge sample) begin
-    if (cal) begin
-      held      = 512.0 + analog_offset + cal_step[cal_index];
-      cal_index = (cal_index + 1) % 4;
-    end else begin
-      held = 512.0 + analog_offset + signal_level;
-    end
+  function automatic real volts(input real level);
+    return level * alars_model_pkg::lsb / GAIN;
+  endfunction
+
+  // The model's input offset carries the analog offset, and the calibration
+  // steps on top of it during the four calibration samples.
+  task automatic apply_offset();
+    real step;
+    step = (cal_busy === 1'b1 && cal_index < 4) ? cal_step[cal_index] : 0.0;
+    dut.front.offset_v = volts(analog_offset + step);
+  endtask
+
+  task automatic set_offset(input real level);
+    analog_offset = level;
+    apply_offset();
+  endtask
+
+  task automatic set_signal(input real level);
+    signal_level = level;
+    vdiff        = volts(level);
+  endtask
+
+  always @(posedge cal_busy) begin
+    cal_index = 0;
+    apply_offset();
   end
 
-  always @(posedge cal_busy) cal_index = 0;
+  always @(negedge cal_busy) apply_offset();
 
-  // Latched comparator against the ladder level (r + 0.5) LSB
-  always @(posedge comp_clk) cmp <= (held > $itor(dac) + 0.5);
+  // The next step waits until the hold has taken the present one
+  always @(negedge sample) begin
+    if (cal) begin
+      #(STROBE);
+      cal_index++;
+      apply_offset();
+    end
+  end
 
   // ----------------------------------------------------------------------------
   // Bookkeeping
@@ -78,7 +108,7 @@ module alars_sar_ctrl_tb;
 
   // Works on the RTL and on the synthesised netlist alike
   function automatic int stored_offset();
-    return int'($signed(dut.offset));
+    return int'($signed(dut.ctrl.offset));
   endfunction
 
   task automatic check(input bit condition, input string what);
@@ -156,10 +186,11 @@ module alars_sar_ctrl_tb;
     count_to_valid(cycles);
   endtask
 
+  // Ladder levels at (r + 0.5) LSB round the held level to the nearest code
   function automatic int expected_code(input real level, input int offset);
     int raw;
     int corrected;
-    raw = $rtoi(level);
+    raw = $rtoi($floor(level + 0.5));
     if (raw < 1)    raw = 1;
     if (raw > 1023) raw = 1023;
     corrected = raw - offset;
@@ -171,7 +202,7 @@ module alars_sar_ctrl_tb;
   task automatic check_code(input real signal, input int offset);
     int expected;
     next_valid();
-    signal_level = signal;
+    set_signal(signal);
     next_valid();
     expected = expected_code(512.0 + analog_offset + signal, offset);
     check(code == expected,
@@ -181,8 +212,8 @@ module alars_sar_ctrl_tb;
   task automatic calibrate(input real offset_in, input int offset_expected,
                            input bit overflow_expected, input string label);
     int cycles;
-    analog_offset = offset_in;
-    signal_level  = 0.0;
+    set_offset(offset_in);
+    set_signal(0.0);
     set_en(1'b1);
     count_to_valid(cycles);
     check(cycles == FIRST_VALID,
@@ -223,8 +254,8 @@ module alars_sar_ctrl_tb;
     int  pulses        = 0;
     int  pulse_errors  = 0;
     next_valid();
-    signal_level = signal;
-    target = $rtoi(512.0 + analog_offset + signal) - 1;
+    set_signal(signal);
+    target = expected_code(512.0 + analog_offset + signal, 0) - 1;
     for (int c = 0; c < 12; c++) begin
       if (sample !== (c < 2)) sample_errors++;
       if (c >= 2) begin
@@ -254,9 +285,79 @@ module alars_sar_ctrl_tb;
     check(!valid, "valid wider than one cycle");
   endtask
 
+  // Bridge setting from enable, at a code centre
+  task automatic check_setting(input int setting);
+    int cycles;
+    set_en(1'b0);
+    repeat (3) @(posedge clk);
+    set_offset(0.0);
+    set_signal(setting - 512.0);
+    set_en(1'b1);
+    count_to_valid(cycles);
+    check(cycles == FIRST_VALID && stored_offset() == 0 && cal_overflow == 1'b0,
+          $sformatf("setting %0d: first valid after %0d cycles, offset %0d, cal_overflow %0b",
+                    setting, cycles, stored_offset(), cal_overflow));
+    check(valid && code == setting, $sformatf("setting %0d: code %0d", setting, code));
+  endtask
+
+  task automatic check_reset_outputs(input string label);
+    check(dac === 10'd512 && sample === 1'b1 && cal === 1'b0 && comp_clk === 1'b0 && code === 10'd0
+          && valid === 1'b0 && cal_busy === 1'b0 && cal_overflow === 1'b0,
+          $sformatf("%s: dac %0d sample %b cal %b comp_clk %b code %0d valid %b cal_busy %b cal_overflow %b",
+                    label, dac, sample, cal, comp_clk, code, valid, cal_busy, cal_overflow));
+  endtask
+
+  // Reset in the bit phase with comp_clk high, en held high throughout
+  task automatic check_reset(input real offset_after);
+    int cycles;
+    next_valid();
+    repeat (5) @(posedge clk);
+    #(HALF_PERIOD * 1.5);
+    check(sample === 1'b0 && comp_clk === 1'b1 && cal_busy === 1'b0, "reset not in mid-conversion");
+    rst_n = 1'b0;
+    #(STROBE);
+    check_reset_outputs("reset asserted");
+    repeat (3) @(posedge clk);
+    #(STROBE);
+    check_reset_outputs("reset held");
+
+    set_offset(offset_after);
+    @(negedge clk);
+    #(HALF_PERIOD / 2);
+    rst_n = 1'b1;
+    count_to_valid(cycles);
+    check(cycles == FIRST_RESET,
+          $sformatf("reset in conversion: first valid %0d cycles after release, expected %0d", cycles, FIRST_RESET));
+    check(stored_offset() == $rtoi(offset_after) && cal_overflow == 1'b0,
+          $sformatf("reset in conversion: offset %0d, cal_overflow %0b", stored_offset(), cal_overflow));
+    check(code == expected_code(512.0 + offset_after + signal_level, $rtoi(offset_after)),
+          $sformatf("reset in conversion: first code %0d", code));
+  endtask
+
+  // Slow sine, each code against the level that the hold kept
+  task automatic check_sine(input int offset);
+    int  code_errors = 0;
+    int  held_errors = 0;
+    real level;
+    real error;
+    next_valid();
+    for (int k = 0; k < SINE_CONVERSIONS; k++) begin
+      set_signal(SINE_AMPLITUDE * $sin(2.0 * PI * SINE_CYCLES * real'(k) / SINE_CONVERSIONS));
+      next_valid();
+      level = dut.hold.held_v / alars_model_pkg::lsb;
+      error = level - (512.0 + analog_offset + signal_level);
+      if (error > HELD_TOLERANCE || error < -HELD_TOLERANCE) held_errors++;
+      if (!valid || code != expected_code(level, offset)) code_errors++;
+    end
+    check(held_errors == 0, $sformatf("sine: %0d held levels off the applied input", held_errors));
+    check(code_errors == 0, $sformatf("sine: %0d of %0d codes wrong", code_errors, SINE_CONVERSIONS));
+  endtask
+
   // ----------------------------------------------------------------------------
   // Sequence
   // ----------------------------------------------------------------------------
+  int settings [8] = '{192, 283, 375, 466, 558, 649, 741, 832};
+
   initial begin
     int cycles;
     int offset_before;
@@ -325,7 +426,7 @@ module alars_sar_ctrl_tb;
     offset_before   = stored_offset();
     overflow_before = cal_overflow;
     code_before     = code;
-    analog_offset   = 10.0;
+    set_offset(10.0);
     set_en(1'b1);
     repeat (30) @(posedge clk);
     check(cal_busy && cal, "calibration running before en drops");
@@ -352,7 +453,7 @@ module alars_sar_ctrl_tb;
     next_valid();
     #(HALF_PERIOD * 1.5);
     en = 1'b0;
-    analog_offset = -20.0;
+    set_offset(-20.0);
     #(HALF_PERIOD * 4);
     en = 1'b1;
     count_to_valid(cycles);
@@ -380,6 +481,25 @@ module alars_sar_ctrl_tb;
     calibrate(-9.0, -8, 1'b0, "mean 503.5");
     cal_step = '{0.0, 0.0, 0.0, 0.0};
 
+    // Zero offset
+    set_en(1'b0);
+    repeat (3) @(posedge clk);
+    calibrate(0.0, 0, 1'b0, "offset 0");
+    check_code(-137.0, 0);
+
+    // Bridge settings, each from enable
+    foreach (settings[s]) check_setting(settings[s]);
+
+    // Reset in mid-conversion after an overflowed calibration
+    set_en(1'b0);
+    repeat (3) @(posedge clk);
+    calibrate(70.0, 64, 1'b1, "offset +70");
+    check_code(100.0, 64);
+    check_reset(23.0);
+
+    // Slow sine
+    check_sine(23);
+
     // Edge and release monitors
     check(comp_clk_errors == 0, $sformatf("comparator clock high with clk high %0d times", comp_clk_errors));
     check(release_count > 0 && release_errors == 0,
@@ -397,7 +517,7 @@ module alars_sar_ctrl_tb;
 
   // Watchdog
   initial begin
-    #(2 * HALF_PERIOD * 6000);
+    repeat (WATCHDOG) @(posedge clk);
     $display("FAIL watchdog");
     $display("failures = %0d", failed + 1);
     $display("%0d passed, %0d failed", passed, failed + 1);
