@@ -6,8 +6,8 @@
 
 module alars_model_run;
 
-  localparam realtime HALF_PERIOD    = 2083.333;
-  localparam int      RESET_CYCLES   = 3;
+  localparam realtime HALF_PERIOD     = 2083.333;
+  localparam int      RESET_CYCLES    = 3;
   localparam int      WATCHDOG_CYCLES = 200;
 
   logic       clk   = 1'b0;
