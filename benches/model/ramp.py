@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# ramp.py    INL and DNL from a slow-ramp record
+# ==============================================================================
+"""Static linearity from the codes of a slow ramp.
+
+The transition level T(k) is the first ramp input at which the code reaches k.
+INL(k) is T(k) less the endpoint line through T(1) and T(1023), in LSB of that
+line, so it is positive where a transition comes late (the code reads low).
+DNL(k) is the width T(k+1) - T(k) of code k less one LSB, and a missing code
+reads -1. Arrays are indexed by code and hold NaN where a figure has no meaning
+(INL of code 0, DNL of codes 0 and 1023).
+"""
+
+import dataclasses
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "converter"))
+from linearity import RecordError  # noqa: E402
+
+FULL_SCALE = 1024
+TOP = FULL_SCALE - 1
+
+
+@dataclasses.dataclass
+class Linearity:
+    max_inl_lsb: float
+    max_dnl_lsb: float
+    lsb: float
+    transitions: np.ndarray
+    inl: np.ndarray
+    dnl: np.ndarray
+
+
+# ------------------------------------------------------------------------------
+# Record checks
+# ------------------------------------------------------------------------------
+def check_ramp(inputs, codes):
+    try:
+        inputs = np.asarray(inputs, dtype=float)
+        codes = np.asarray(codes, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise RecordError(f"ramp values are not numbers ({error})") from error
+    if inputs.ndim != 1 or inputs.shape != codes.shape:
+        raise RecordError(f"{inputs.size} inputs against {codes.size} codes")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(codes))):
+        raise RecordError("an input or code is missing or not a number")
+    if np.any(codes != np.round(codes)):
+        raise RecordError("a code is not a whole number")
+    if np.any(codes < 0) or np.any(codes > TOP):
+        raise RecordError("a code lies outside 0 to 1023")
+    if np.any(np.diff(inputs) <= 0):
+        index = int(np.argmax(np.diff(inputs) <= 0)) + 1
+        raise RecordError(f"the input does not rise at sample {index}")
+    if codes[0] != 0:
+        raise RecordError(f"the ramp starts at code {int(codes[0])}, not 0")
+    if codes.max() != TOP:
+        raise RecordError(f"the ramp stops at code {int(codes.max())}, short of 1023")
+    return inputs, codes.astype(int)
+
+
+# ------------------------------------------------------------------------------
+# Transition levels, INL and DNL
+# ------------------------------------------------------------------------------
+def static_linearity(inputs, codes):
+    inputs, codes = check_ramp(inputs, codes)
+
+    # the running maximum makes T(k) the first input where the code reaches k
+    reached = np.maximum.accumulate(codes)
+    transitions = np.full(FULL_SCALE, np.nan)
+    transitions[1:] = inputs[np.searchsorted(reached, np.arange(1, FULL_SCALE), side="left")]
+
+    steps = np.arange(FULL_SCALE) - 1
+    lsb = (transitions[TOP] - transitions[1]) / (TOP - 1)
+    if lsb <= 0:
+        raise RecordError("codes 1 and 1023 are reached at the same input")
+    inl = (transitions - transitions[1]) / lsb - steps
+    dnl = np.full(FULL_SCALE, np.nan)
+    dnl[1:TOP] = np.diff(transitions[1:]) / lsb - 1
+
+    return Linearity(
+        max_inl_lsb=float(np.nanmax(np.abs(inl))),
+        max_dnl_lsb=float(np.nanmax(np.abs(dnl))),
+        lsb=float(lsb),
+        transitions=transitions,
+        inl=inl,
+        dnl=dnl,
+    )
+
+
+def read_ramp(path):
+    """Reads 'input code' pairs, one a line, input in LSB."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RecordError(f"{path}: cannot be read ({error})") from error
+    inputs, codes = [], []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise RecordError(f"{path} line {number}: expected an input and a code")
+        try:
+            value, code = float(fields[0]), int(fields[1])
+        except ValueError as error:
+            raise RecordError(f"{path} line {number}: {error}") from error
+        if not math.isfinite(value):
+            raise RecordError(f"{path} line {number}: input is not a finite number")
+        inputs.append(value)
+        codes.append(code)
+    if not inputs:
+        raise RecordError(f"{path}: the record is empty")
+    return inputs, codes
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: ramp.py RECORD")
+    try:
+        result = static_linearity(*read_ramp(sys.argv[1]))
+    except RecordError as error:
+        sys.exit(str(error))
+    print(f"max_inl_lsb = {result.max_inl_lsb:.4f}")
+    print(f"max_dnl_lsb = {result.max_dnl_lsb:.4f}")
+
+
+if __name__ == "__main__":
+    main()
