@@ -17,6 +17,7 @@ LAYOUT_GDS     := $(LAYOUT_DIR)/alars_ladder.gds $(LAYOUT_DIR)/alars_comparator.
 all: cosim synth venv layout
 
 -include Makefile.rtl
+-include Makefile.flow
 
 # ------------------------------------------------------------------------------
 # Python for the benches and tests
