@@ -12,7 +12,7 @@ MAGIC_RC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR     := build/layout
 LAYOUT_GDS     := $(LAYOUT_DIR)/alars_ladder.gds $(LAYOUT_DIR)/alars_comparator.gds
 
-.PHONY: all venv test signoff sim crossings clean layout pictures
+.PHONY: all venv test signoff sim crossings clean layout pictures datasheet-plots sine-amplitudes inl-samples
 
 all: cosim synth venv layout model-sim
 
@@ -52,6 +52,21 @@ $(LAYOUT_GDS) &: layout/alars_layout.py $(LAYOUT_DIR)/devices.gds
 pictures: $(LAYOUT_GDS)
 	$(KLAYOUT_PYTHON) layout/pictures.py $(LAYOUT_DIR) doc
 
+# The datasheet's plots from the folders of a whole sign-off run; matplotlib
+# goes into its own environment, since CI draws no plot.
+# make datasheet-plots RUN=build/signoff/alars/spec LABEL="run J"
+PLOT_VENV        := build/venv-plots
+PLOT_VENV_PYTHON := $(PLOT_VENV)/bin/python
+
+$(PLOT_VENV)/.ready:
+	rm -rf $(PLOT_VENV)
+	python3 -m venv --system-site-packages $(PLOT_VENV)
+	$(PLOT_VENV_PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy matplotlib
+	touch $@
+
+datasheet-plots: $(PLOT_VENV)/.ready
+	$(PLOT_VENV_PYTHON) scripts/datasheet_plots.py $(or $(RUN),build/signoff/alars/spec) "$(or $(LABEL),a sign-off run)" doc
+
 # ------------------------------------------------------------------------------
 # Tests of the project's own code
 # ------------------------------------------------------------------------------
@@ -66,12 +81,22 @@ test: all
 # eight-point rows are judged on all eight, so sign-off never inherits it.
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
-	  env -u ALARS_SETTINGS $(SIGNOFF) run $$config || status=1; \
+	  env -u ALARS_SETTINGS -u ALARS_AMPLITUDES $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 # One bench at one corner while designing: make sim BENCH=ladder_dc CORNER=tt
 sim: all
 	$(SIGNOFF) sim signoff/alars.toml $(BENCH) --corner $(or $(CORNER),tt)
+
+# Long sweeps, not part of CI, whose results the datasheet records:
+# the model's SNDR at more sine amplitudes, and more ladder mismatch samples
+AMPLITUDES ?= 16 64 128 256 384 448 500
+INL_SAMPLES ?= 100
+sine-amplitudes: all
+	ALARS_AMPLITUDES="$(AMPLITUDES)" $(SIGNOFF) sim signoff/alars.toml model --corner $(or $(CORNER),ff_hot)
+
+inl-samples: all
+	$(SIGNOFF) sim signoff/alars.toml model_inl --corner $(or $(CORNER),tt) --samples $(INL_SAMPLES)
 
 # Block benches at the crossings of the ranges, written to doc/crossings.md
 crossings: all

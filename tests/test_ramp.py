@@ -50,6 +50,20 @@ def test_gain_is_not_linearity_error():
     assert result.max_dnl_lsb < 3 * FINE
 
 
+def test_converter_without_code_zero():
+    """A ramp of a converter whose lowest code is 1, judged from T(2)."""
+    levels = transitions({512: 0.3})
+    inputs, codes = convert(levels, FINE)
+    codes = np.maximum(codes, 1)
+    with pytest.raises(ramp.RecordError, match="starts at code 1"):
+        ramp.static_linearity(inputs, codes)
+    result = ramp.static_linearity(inputs, codes, first=1)
+    assert np.isnan(result.inl[1]) and np.isnan(result.dnl[1])
+    assert result.inl[2] == 0
+    assert result.inl[512] == pytest.approx(0.3, abs=2 * FINE)
+    assert result.max_inl_lsb == pytest.approx(0.3, abs=2 * FINE)
+
+
 # ------------------------------------------------------------------------------
 # Known errors
 # ------------------------------------------------------------------------------

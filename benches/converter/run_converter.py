@@ -25,6 +25,13 @@ import linearity  # noqa: E402
 import netlist  # noqa: E402
 import readout  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches/model"))
+import characterise  # noqa: E402
+import model_run  # noqa: E402
+
+# Blocks of the model for the eight settings; the transient has no noise, so neither has the model
+MODEL_BLOCKS = ["front", "ladder", "hold", "droop", "comparator"]
+
 PARENTS = ["circuits/alars_top.sp"]
 COSIM = ROOT / "build/cosim/alars_sar_ctrl_cosim.so"
 TEMPLATE = HERE / "converter.sp"
@@ -68,6 +75,7 @@ MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.IGNOREC
 
 # Release to the end of a converter run; the first valid code comes at 73
 CONVERTER_CYCLES = 76
+CONVERSION_CYCLES = 12
 CALIBRATIONS = 4
 ANALOG_NODES = ["vref", "xtop.vsh", "xtop.vdac"]
 
@@ -124,6 +132,9 @@ def measure_lines(vccd, conversions, strobes):
         lines.append(f"meas tran t_valid{index} when v(valid)={vccd / 2:.4f} rise={index + 1}")
         lines.append(f"let t_code = t_valid{index} + 100n")
         lines += [f"meas tran {name}_v{index} find v({name}) at=$&t_code" for name in CODE + ["overflow"]]
+    # analog supply current over the conversion period that ends at the first strobe
+    lines.append(f"let t_from = t_valid0 - {CONVERSION_CYCLES * TCLK:.6e}")
+    lines.append("meas tran ivdda_conversion avg i(vdda) from=$&t_from to=$&t_valid0")
     return "\n".join(lines)
 
 
@@ -247,6 +258,7 @@ def judge_chain(values, label, conversions, strobes):
         "first_valid_cycles": first_valid,
         "points": int(values.get("points", 0)),
         "seconds": values["seconds"],
+        "values": values,
     }
 
 
@@ -268,6 +280,19 @@ def workers(runs):
     return max(1, min(runs, int(os.environ.get("ALARS_WORKERS", len(os.sched_getaffinity(0))))))
 
 
+def model_codes(work, header, cells):
+    """The model at this corner, each setting converted from enable like the transistors."""
+    results = characterise.characterise(work / "model_blocks", header, cells, MODEL_BLOCKS, workers=len(MODEL_BLOCKS))
+    params = work / "model.params"
+    characterise.write_parameters(params, results, with_noise=False)
+    codes = {}
+    for code in SETTINGS:
+        model_codes, values = model_run.convert(work / f"model_{code}", params, [model_run.vdiff_of_code(code)], noise=False)
+        codes[code] = (int(model_codes[0]), int(values["stored_offset"]))
+    seconds = sum(result["seconds"] for result in results.values())
+    return codes, seconds
+
+
 def main():
     work, header, cells, vccd = bench_inputs()
     parents = work / "parents.spice"
@@ -278,8 +303,10 @@ def main():
         print(f"# ALARS_SETTINGS: only the settings {' '.join(map(str, SETTINGS))} of the eight are converted")
 
     with concurrent.futures.ThreadPoolExecutor(workers(len(SETTINGS))) as pool:
+        model = pool.submit(model_codes, work, header, cells)
         futures = {code: pool.submit(run_setting, code, work / f"setting_{code}", header, cells, parents, vccd) for code in SETTINGS}
         results = {code: judge_chain(future.result(), f"setting {code}", CALIBRATIONS + 1, 1) for code, future in futures.items()}
+        model_results, model_seconds = model.result()
 
     # Codes
     for code in SETTINGS:
@@ -305,11 +332,23 @@ def main():
         print(f"analog_linearity_{code} = {linear:.4f}")
 
     measured_codes = [results[code]["conversions"][0]["code"] for code in SETTINGS]
+
+    # The model against the transistors, code by code
+    print(f"# model: blocks simulated at this corner in {model_seconds:.0f} s of CPU, no noise")
+    for code, transistor in zip(SETTINGS, measured_codes):
+        model_code, model_offset = model_results[code]
+        print(f"# setting {code}: model code {model_code}, model offset {model_offset:+d}, transistor code {transistor}")
+        print(f"model_code_{code} = {model_code}")
+    print(f"model_agreement_lsb = {max(abs(model_results[code][0] - transistor) for code, transistor in zip(SETTINGS, measured_codes))}")
     print(f"eight_point_error_lsb = {linearity.eight_point_error_lsb(SETTINGS, measured_codes):.4f}")
     print(f"analog_error_lsb = {float(max(abs(error) for error in analog_errors)):.4f}")
     print(f"analog_linearity_lsb = {float(max(abs(error) for error in linearity_errors)):.4f}")
     print(f"gain_error_pct = {linearity.gain_error_pct(SETTINGS, measured_codes):.4f}")
     print(f"first_valid_cycles = {max(result['first_valid_cycles'] for result in results.values())}")
+    # The ramp source sinks the supply current, so its branch current is negative
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    supply_uw = [-measured(results[code]["values"], "ivdda_conversion", f"setting {code}") * vdd * 1e6 for code in SETTINGS]
+    print(f"vdda_conversion_uw = {max(supply_uw):.2f}")
     print(f"time_points = {max(result['points'] for result in results.values())}")
     print(f"run_cpu_seconds = {max(result['seconds'] for result in results.values()):.1f}")
 

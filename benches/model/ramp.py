@@ -5,11 +5,15 @@
 """Static linearity from the codes of a slow ramp.
 
 The transition level T(k) is the first ramp input at which the code reaches k.
-INL(k) is T(k) less the endpoint line through T(1) and T(1023), in LSB of that
-line, so it is positive where a transition comes late (the code reads low).
-DNL(k) is the width T(k+1) - T(k) of code k less one LSB, and a missing code
-reads -1. Arrays are indexed by code and hold NaN where a figure has no meaning
-(INL of code 0, DNL of codes 0 and 1023).
+INL(k) is T(k) less the endpoint line through T(first + 1) and T(1023), in LSB
+of that line, so it is positive where a transition comes late (the code reads
+low). DNL(k) is the width T(k+1) - T(k) of code k less one LSB, and a missing
+code reads -1. Arrays are indexed by code and hold NaN where a figure has no
+meaning (INL of codes up to first, DNL of codes up to first and of 1023).
+
+first is the lowest code of the converter, 0 unless told: with a stored
+offset of zero, the controller's raw code (register + 1) never reads 0, so its
+ramps start at code 1 and have no transition T(1).
 """
 
 import dataclasses
@@ -39,7 +43,7 @@ class Linearity:
 # ------------------------------------------------------------------------------
 # Record checks
 # ------------------------------------------------------------------------------
-def check_ramp(inputs, codes):
+def check_ramp(inputs, codes, first=0):
     try:
         inputs = np.asarray(inputs, dtype=float)
         codes = np.asarray(codes, dtype=float)
@@ -56,8 +60,8 @@ def check_ramp(inputs, codes):
     if np.any(np.diff(inputs) <= 0):
         index = int(np.argmax(np.diff(inputs) <= 0)) + 1
         raise RecordError(f"the input does not rise at sample {index}")
-    if codes[0] != 0:
-        raise RecordError(f"the ramp starts at code {int(codes[0])}, not 0")
+    if codes[0] != first:
+        raise RecordError(f"the ramp starts at code {int(codes[0])}, not {first}")
     if codes.max() != TOP:
         raise RecordError(f"the ramp stops at code {int(codes.max())}, short of 1023")
     return inputs, codes.astype(int)
@@ -66,21 +70,22 @@ def check_ramp(inputs, codes):
 # ------------------------------------------------------------------------------
 # Transition levels, INL and DNL
 # ------------------------------------------------------------------------------
-def static_linearity(inputs, codes):
-    inputs, codes = check_ramp(inputs, codes)
+def static_linearity(inputs, codes, first=0):
+    inputs, codes = check_ramp(inputs, codes, first)
+    low = first + 1
 
     # the running maximum makes T(k) the first input where the code reaches k
     reached = np.maximum.accumulate(codes)
     transitions = np.full(FULL_SCALE, np.nan)
-    transitions[1:] = inputs[np.searchsorted(reached, np.arange(1, FULL_SCALE), side="left")]
+    transitions[low:] = inputs[np.searchsorted(reached, np.arange(low, FULL_SCALE), side="left")]
 
-    steps = np.arange(FULL_SCALE) - 1
-    lsb = (transitions[TOP] - transitions[1]) / (TOP - 1)
+    steps = np.arange(FULL_SCALE) - low
+    lsb = (transitions[TOP] - transitions[low]) / (TOP - low)
     if lsb <= 0:
-        raise RecordError("codes 1 and 1023 are reached at the same input")
-    inl = (transitions - transitions[1]) / lsb - steps
+        raise RecordError(f"codes {low} and 1023 are reached at the same input")
+    inl = (transitions - transitions[low]) / lsb - steps
     dnl = np.full(FULL_SCALE, np.nan)
-    dnl[1:TOP] = np.diff(transitions[1:]) / lsb - 1
+    dnl[low:TOP] = np.diff(transitions[low:]) / lsb - 1
 
     return Linearity(
         max_inl_lsb=float(np.nanmax(np.abs(inl))),
