@@ -79,9 +79,14 @@ test: all
 # ------------------------------------------------------------------------------
 # ALARS_SETTINGS limits the converter to a few settings for the crossings; the
 # eight-point rows are judged on all eight, so sign-off never inherits it.
+# signoff runs its benches side by side on every core, so each command bench
+# runs at most ALARS_WORKERS simulations at a time to keep the cores from being
+# oversubscribed, which made every simulation's CPU time grow.
+ALARS_WORKERS ?= 2
+
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
-	  env -u ALARS_SETTINGS -u ALARS_AMPLITUDES $(SIGNOFF) run $$config || status=1; \
+	  env -u ALARS_SETTINGS -u ALARS_AMPLITUDES ALARS_WORKERS=$(ALARS_WORKERS) $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 # One bench at one corner while designing: make sim BENCH=ladder_dc CORNER=tt

@@ -277,20 +277,17 @@ def bench_inputs():
 
 
 def workers(runs):
-    return max(1, min(runs, int(os.environ.get("ALARS_WORKERS", len(os.sched_getaffinity(0))))))
+    return characterise.workers(runs)
 
 
-def model_codes(work, header, cells):
+def model_codes(work, params, blocks):
     """The model at this corner, each setting converted from enable like the transistors."""
-    results = characterise.characterise(work / "model_blocks", header, cells, MODEL_BLOCKS, workers=len(MODEL_BLOCKS))
-    params = work / "model.params"
-    characterise.write_parameters(params, results, with_noise=False)
+    characterise.write_parameters(params, blocks, with_noise=False)
     codes = {}
     for code in SETTINGS:
         model_codes, values = model_run.convert(work / f"model_{code}", params, [model_run.vdiff_of_code(code)], noise=False)
         codes[code] = (int(model_codes[0]), int(values["stored_offset"]))
-    seconds = sum(result["seconds"] for result in results.values())
-    return codes, seconds
+    return codes
 
 
 def main():
@@ -302,11 +299,14 @@ def main():
     if len(SETTINGS) < len(ALL_SETTINGS):
         print(f"# ALARS_SETTINGS: only the settings {' '.join(map(str, SETTINGS))} of the eight are converted")
 
-    with concurrent.futures.ThreadPoolExecutor(workers(len(SETTINGS))) as pool:
-        model = pool.submit(model_codes, work, header, cells)
+    # The model's blocks share the pool with the settings, so ALARS_WORKERS bounds every run
+    with concurrent.futures.ThreadPoolExecutor(workers(len(SETTINGS) + len(MODEL_BLOCKS))) as pool:
         futures = {code: pool.submit(run_setting, code, work / f"setting_{code}", header, cells, parents, vccd) for code in SETTINGS}
+        blocks = {name: pool.submit(characterise.BLOCKS[name], work / "model_blocks" / name, header, cells) for name in MODEL_BLOCKS}
         results = {code: judge_chain(future.result(), f"setting {code}", CALIBRATIONS + 1, 1) for code, future in futures.items()}
-        model_results, model_seconds = model.result()
+        blocks = {name: future.result() for name, future in blocks.items()}
+    model_results = model_codes(work, work / "model.params", blocks)
+    model_seconds = sum(block["seconds"] for block in blocks.values())
 
     # Codes
     for code in SETTINGS:

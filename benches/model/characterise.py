@@ -207,9 +207,14 @@ def write_parameters(path, results, with_noise):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def characterise(folder, header, cells, blocks, workers=1):
+def workers(runs):
+    """Runs side by side: ALARS_WORKERS where set, else one for each core."""
+    return max(1, min(runs, int(os.environ.get("ALARS_WORKERS", len(os.sched_getaffinity(0))))))
+
+
+def characterise(folder, header, cells, blocks):
     """Runs the named blocks side by side; returns their results by name."""
     folder.mkdir(parents=True, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(max(1, min(workers, len(blocks)))) as pool:
+    with concurrent.futures.ThreadPoolExecutor(workers(len(blocks))) as pool:
         futures = {name: pool.submit(BLOCKS[name], folder / name, header, cells) for name in blocks}
         return {name: future.result() for name, future in futures.items()}

@@ -57,7 +57,7 @@ cw_vsh   vsh   0 40f
 set noaskquit
 set wr_singlescale
 save sense refh vamp vsh
-dc vsense 0.52 0.68 0.5m
+dc vsense 0.52 0.68 1m
 let vdiff = v(sense) - v(refh)
 wrdata front_curve.txt vdiff v(vamp) v(vsh)
 let curve_points = length(vdiff)

@@ -55,7 +55,7 @@ def amplitudes():
 def main():
     work, header, cells = bench_inputs()
     blocks = list(characterise.BLOCKS)
-    results = characterise.characterise(work / "blocks", header, cells, blocks, workers=len(blocks))
+    results = characterise.characterise(work / "blocks", header, cells, blocks)
     params = work / "model.params"
     characterise.write_parameters(params, results, with_noise=True)
     for name in blocks:

@@ -1,0 +1,223 @@
+# ALARS datasheet
+
+ALARS (Auto-Leveling ADC for Resistive Sensors) is a self-calibrating readout macro for a
+Pt1000 RTD half-bridge on the SKY130 kit. A gain-8 subtractor, a sample-and-hold and a
+10-bit successive-approximation converter deliver a calibrated code at 20 kS/s from a
+240 kHz clock. The converter compares the held sample with a static R-2R ladder that is
+referred to the 1.2 V reference exciting the bridge, so the reading is ratiometric and the
+comparator sees a settled DC level with no capacitor array. At enable the controller
+converts the shorted input four times and subtracts the mean offset from every later code,
+so no trim is needed on the tester.
+
+Every figure in this datasheet names the run that made it and says whether it comes from
+the model, from the schematic or from the schematic with the extracted core (the ladder
+and the comparator drawn and extracted with wire capacitance, every other block a
+schematic with estimated wire loads). The runs are described in section 11.
+
+## 1 Block diagram
+
+The signal path and the controller are shown below.
+
+```
+ inp ──500R──┐  ┌─────────┐   ┌────────────┐   ┌─────────────┐ vsh  ┌────────────┐  cmp  ┌────────────┐
+ (bridge)    ├─►│ input   ├──►│ subtractor ├──►│ S/H + unity ├─────►│ comparator ├──────►│ level down │
+ inn ──500R──┘  │ mux     │   │ x8, VREF/2 │   │ buffer      │  ┌──►│ PMOS latch │       └─────┬──────┘
+                └────▲────┘   └─────▲──────┘   └──────▲──────┘  │   └─────▲──────┘             │
+                     │              │ bias            │         │vdac     │                    │
+                     │        ┌─────┴─────┐           │    ┌────┴──────┐  │                    │
+                     │        │ alars_bias│           │    │ R-2R      │◄─┼── vref             │
+                     │        └───────────┘           │    │ ladder    │  │                    │
+                 cal │              sample            │    └────▲──────┘  │ comp_clk           │
+               ┌─────┴────────────────────────────────┴─┐       │dac[9:0] │                    │
+               │ level up (3.3 V gate drive)            ├───────┼─────────┘                    │
+               └─────▲──────────────────────────────────┘       │                              │
+                     │            ┌───────────────────┐         │                              │
+ clk, rst_n, en ─────┼───────────►│ SAR controller    ├─────────┘◄─────────────────────────────┘
+                     └────────────┤ (1.8 V)           ├──► code[9:0], valid, cal_busy, cal_overflow
+                                  └───────────────────┘
+```
+
+The subtractor gives vamp = 8 (inp − inn) + VREF/2. The hold tracks for two cycles and
+holds for ten, while the controller tries bits 9 to 0 against the ladder. The ladder's
+level for register r is (r + 0.5) LSB, and the controller reports raw = r + 1, so a zero
+input converts to the centre of code 512. One LSB is VREF/1024, 1.172 mV at the
+comparator and 146.5 uV at the bridge.
+
+## 2 Pins
+
+The macro's pins are listed in this table.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdda | supply | 3.0 to 3.6 V | analog supply: bias, op-amps, comparator, level shifters |
+| vccd | supply | 1.62 to 1.98 V | core supply: ladder switches, controller, drivers |
+| vss | supply | 0 V | common ground |
+| vref | input | 1.2 V | reference of the ladder and the subtractor's mid-scale, also the bridge excitation |
+| inp | input | 0.6 V ± 47 mV | sense half of the bridge, 500 ohm source |
+| inn | input | 0.6 V | reference half of the bridge, 500 ohm source |
+| clk | input | vccd | 240 kHz, 50 % duty |
+| rst_n | input | vccd | asynchronous reset, active low |
+| en | input | vccd | enable; its rising edge starts a calibration |
+| code[9:0] | output | vccd | calibrated code, held between strobes |
+| valid | output | vccd | one-cycle strobe of a new code |
+| cal_busy | output | vccd | high while the calibration runs |
+| cal_overflow | output | vccd | the measured offset was clamped at ±64 LSB |
+
+## 3 Operating conditions
+
+The macro is specified over the conditions in this table. The three simulation corners
+take their ends together.
+
+| condition | minimum | typical | maximum | unit |
+|---|---|---|---|---|
+| analog supply vdda | 3.0 | 3.3 | 3.6 | V |
+| core supply vccd | 1.62 | 1.8 | 1.98 | V |
+| reference vref | | 1.2 | | V |
+| junction temperature | −40 | 27 | 105 | C |
+| clock frequency | | 240 | | kHz |
+| bridge source impedance, each input | | 500 | | ohm |
+| inp − inn, eight-point range (codes 192 to 832) | −47 | | +47 | mV |
+
+| corner | process | vdda | vccd | temperature | resistors, capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 V | 1.8 V | 27 C | typical |
+| ss_cold | ss | 3.0 V | 1.62 V | −40 C | high |
+| ff_hot | ff | 3.6 V | 1.98 V | 105 C | low |
+
+## 4 Electrical characteristics
+
+The characteristics below are the worst case or the range over the three corners, and over
+the mismatch samples where a count is given. The limit is the specification's where one is
+given, or the project's own row.
+
+@CHARACTERISTICS@
+
+## 5 Conversion sequence and calibration
+
+A conversion takes 12 cycles of the 4.167 us clock. Cycles 0 and 1 track. In cycles 2 to 11
+the ladder is set on the rising edge and settles for the high half, the comparator decides
+in the low half, and its decision is taken on the next rising edge. The calibrated code
+leaves with valid in the next cycle 0.
+
+The controller's sequence from enable is given in this table.
+
+| step | cycles | action |
+|---|---|---|
+| start-up | 12 after rst_n release | no calibration starts before the bias has settled |
+| synchronise | 2 | en passes two flip-flops |
+| settle | 4, or to the end of start-up | mux to calibration, sum cleared |
+| calibrate | 48 | four conversions of the shorted input, codes summed |
+| offset | 0 | offset = round(sum / 4) − 512, clamped to ±64 LSB, cal_overflow if clamped |
+| convert | 12 each | code = clamp(raw − offset, 0, 1023), valid for one cycle |
+
+The first valid code comes 67 cycles after an enable edge, or 73 cycles when en rises with
+the release of rst_n. While en is low, valid and cal_busy are low and code, offset and
+cal_overflow keep their last values. The next rising edge of en calibrates again.
+
+The raw code runs from 1 to 1023, so with a stored offset o the calibrated code runs from
+1 − o to 1023 − o, clamped to 0 and 1023. Over the whole calibration range of ±64 LSB,
+codes 65 to 959 are reached whatever the offset, and the eight bridge settings (192 to
+832) and the SNDR sine (128 to 896) lie inside them. The hold and the comparator then see
+0.075 to 1.125 V. An offset beyond ±64 LSB sets cal_overflow, and the codes carry the
+excess as an error. The offsets measured before calibration are in section 4.
+
+In the calibration both subtractor inputs reach inn through their own on-chip 500 ohm, so
+the offset is amplified with the same noise gain as in conversion; the ratio of the two
+paths is the row cal_gain_match of section 4.
+
+## 6 Power
+
+The power is taken from the supplies at 20 kS/s with en high, the bridge and the
+reference's own source left out. The split is given in this table.
+
+@POWER@
+
+## 7 Start-up and reset
+
+The requirements on the system are listed in this table.
+
+| requirement | value | reason |
+|---|---|---|
+| rst_n release | after vdda reaches 90 % | the controller's 12-cycle start-up wait counts from the release |
+| rst_n release against clk | away from a rising edge of clk, at least 20 ns before it | rst_n is released asynchronously with no synchroniser inside the macro, and the flow's timing constraint bounds the recovery path by 20 ns |
+| en low time | at least 2 clock cycles | en passes a two-flip-flop synchroniser |
+| en after a supply change | toggle en | the stored offset is that of the last calibration |
+
+The bias starts from a 1 ms supply ramp and from its zero-current state within the time
+given in section 4. With rst_n and en released together the first valid code comes after
+73 cycles at every corner.
+
+## 8 Drawn core and controller layout
+
+The ladder, with its switches and bit inverters, and the comparator are drawn by
+layout/alars_layout.py from kit device cells that Magic's device generators write. Each is
+DRC-clean in the kit's KLayout deck and in Magic, matches its schematic in Netgen, and is
+simulated as its extracted netlist with wire capacitance in every bench that holds it.
+The ladder's met1 resistance is not extracted.
+
+The controller goes through the kit's OpenROAD flow on sky130_fd_sc_hd by
+scripts/flow_alars_sar_ctrl.py: placed, clock tree and routed, with the results below.
+
+@LAYOUT@
+
+![drawn cells](datasheet_layout.png)
+
+## 9 Model
+
+The chain model (model/, described in doc/chain_model.md) is real-number SystemVerilog
+around the controller's own RTL, run in Icarus. Each bench that uses it simulates the
+blocks again at its own corner through the corner's header and cells, with no cache, and
+writes the parameter file from the results:
+
+| parameter | transistor run |
+|---|---|
+| subtractor curve, conversion path | DC sweep of inp − inn over ±80 mV in 1 mV steps in the chain's front end, benches/model/front_curve.sp |
+| subtractor output in calibration | operating point of the same deck with the mux in calibration |
+| hold buffer curve | the same sweep, vsh against vamp while tracking |
+| track residual and pedestal | sh_track at six levels, less the buffer's DC error at each level |
+| droop | sh_droop, mean of the low and high levels over a hold |
+| comparator threshold at 0.225, 0.6 and 0.975 V | comparator_offset |
+| ladder levels, 1024 | DC sweep of the register, benches/model/ladder_levels.sp |
+| noise shares | the noise bench, see below |
+
+The curves are used as curves, interpolated between their points, so a curvature of the
+subtractor or buffer reaches the SNDR. The transient runs of ngspice carry no device
+noise, so the noise in the model is an estimate from .noise, drawn from a seeded generator.
+Each share comes from the noise bench (benches/noise.sp), simulated again at the model's
+corner and integrated from 5 Hz, the bin width of the 4096-sample record, to 1 GHz. The
+shares are found as listed in this table.
+
+| share | how it was found | drawn in the model |
+|---|---|---|
+| subtractor, as held | .noise at the hold node with the mux in conversion and the hold tracking; the track switch and the series resistor are left out, since they make the kT/C share | once a hold |
+| hold kT/C | .noise of a replica of the hold capacitor charged through a plain resistor | once a hold |
+| hold buffer | .noise at vsh in hold, with the comparator as its load | at each decision |
+| ladder | .noise at vdac at mid-code, with the comparator's input as its load | at each decision |
+| comparator | input-referred density of a replica of the input pair biased as at its decision, weighted by a one-pole filter whose noise bandwidth is that of integrating for the pair's integration time, measured in one evaluation | at each decision |
+
+The kit's fully-on nfet_g5v0d10v5 shows negative channel noise in ngspice, which makes
+.noise read low. The conducting mux and track switches are therefore left out of every
+sum, and the mux switches are added back as 4kTR from the resistance of a replica switch
+at 0.6 V. The comparator's reset switches stay in the sums, since the extracted
+comparator names its devices by number; they sit behind the pair's gate capacitance. The
+noise bench also prints the share of the subtractor's input resistors alone, which is not
+zero, so the kit's res_high_po makes noise in .noise.
+
+@MODEL@
+
+![model spectrum](datasheet_spectrum.png)
+
+![transfer curves](datasheet_transfer.png)
+
+![ladder INL](datasheet_inl.png)
+
+## 10 Corners
+
+The analog supply power over one conversion and the time from enable to the first code at
+each corner are shown below.
+
+![corners](datasheet_corners.png)
+
+## 11 Runs
+
+@RUNS@
