@@ -89,6 +89,13 @@ Every figure below comes from one run, named in the last column.
   of CPU each, against 166 to 172 s in run G, on the same work.
 - Run H is `make crossings` on commit 1860ce2, whose circuits are those of run G, on
   2026-12-24. Its figures, failures included, are in doc/crossings.md.
+- Run J is .ci/run on a clean clone of commit a7feae9 on 2026-12-24, with an empty HOME,
+  the first with the model, model_inl, the flow and the sndr fault. Every row was met
+  and every configuration gave SIGNOFF PASS, in 1921 s of wall time and 13,868 s of CPU
+  time (231 core-minutes, above the 200 that CI may take; see the note "converter: CPU
+  time grew with oversubscribed cores"). Its circuits are those of run G.
+- Run L is `make sine-amplitudes CORNER=ff_hot` and `make inl-samples CORNER=tt` on commit
+  592f17e; its figures are in doc/datasheet.md.
 - Run A is .ci/run on a clean clone of commit 7bdfcbd on 2026-12-23, the first release,
   every block a schematic. It took 1159 s of wall time on 8 cores.
 
@@ -115,7 +122,10 @@ corners tt, ss_cold and ff_hot unless a corner is named.
 | bias start-up, from a 1 ms ramp and from the zero-current state | 50 us | 0.55 us | ss_cold | extracted core | G |
 | controller bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | logic | G |
 | hold droop at 105 C (stretch) | 0.5 LSB | 0.074 LSB | ff_hot | extracted core | G |
-| SNDR, model agreement, flow, INL (stretch) | | not built yet | | | |
+| SNDR of the model with .noise estimate | 54 dB | 55.86 dB | ff_hot | model | L |
+| model against transistor codes | 1 LSB | 1 LSB (0 at tt) | ss_cold, ff_hot | model, extracted core | J |
+| controller flow: violations, setup and hold slack with 5 % derate | 0, 0 ns, 0 ns | met | two Liberty corners | routed | J |
+| INL with a mismatched ladder (stretch), 20 samples | 0.5 LSB | 0.45 LSB | ss_cold | model | J |
 
 Of the power, the analog supply takes 214.72 uW, the core supply's drivers and shifters
 0.20 uW and the controller 0.43 uW. The reference carries a further 32.58 uW into the
@@ -179,7 +189,8 @@ on commit 963d1f7 alone. The last row is the measured total.
 | fault subtractor_narrow_resistors on the sndr row | up to 3 corners | 128 s CPU at tt | about 7 |
 | flow: the controller through OpenROAD, placed, clock tree, routed, two timing corners | 1 | 2 to 2.5 min CPU | about 3 |
 | the rest: builds, tests, logic check, DRC, LVS and extraction of both cells, signoff's own work | | | the remainder |
-| total, measured | | | 130 |
+| total, measured in run G | | | 130 |
+| total, measured in run J, before each command bench was held to two simulations at a time | | | 231 |
 
 The total stays under the 200 core-minutes that CI may take; run I took 165 core-minutes for
 the same runs. On a machine with 2 cores the

@@ -90,7 +90,21 @@ The characteristics below are the worst case or the range over the three corners
 the mismatch samples where a count is given. The limit is the specification's where one is
 given, or the project's own row.
 
-@CHARACTERISTICS@
+| characteristic | min | typ (tt) | max | limit | view | run |
+|---|---|---|---|---|---|---|
+| eight-point error after calibration | | 0 LSB | 0.64 LSB | 1.5 LSB | extracted core | G |
+| gain error | −0.31 %FS | 0 %FS | +0.16 %FS | ±1 %FS | extracted core | G |
+| enable to first valid code, with rst_n | | 73 cycles | 73 cycles | 80 cycles | extracted core | G, J |
+| amplifier offset before calibration, 20 samples | −21.3 LSB | | +15.9 LSB | ±64 LSB | extracted core | G |
+| comparator offset before calibration, 20 samples | −3.2 LSB | | +14.0 LSB | ±64 LSB | extracted core | G |
+| noise at the decision besides quantisation (.noise estimate) | 0.193 LSB | 0.246 LSB | 0.324 LSB | 0.33 LSB | extracted core | G |
+| SNDR, 205/4096 x 20 kHz sine, codes 128 to 896, with noise | 55.86 dB at ff_hot; at least 54 dB at tt and ss_cold | | | 54 dB | model | L, J |
+| SNDR without noise, same sine | | | 59.43 dB (ff_hot) | | model | L |
+| INL with a mismatched ladder, ideal front end, 20 samples at each corner | 0.12 LSB | | 0.45 LSB | 0.5 LSB (stretch) | model | J |
+| model against transistor codes, eight settings | 0 LSB (tt) | | 1 LSB (ss_cold, ff_hot) | 1 LSB | model, extracted core | J |
+| hold droop over a conversion at 105 C | | | 0.074 LSB | 0.5 LSB (stretch) | extracted core | G, J |
+| bias start-up | | | 0.55 us | 50 us | extracted core | G |
+| phase margin, subtractor and hold buffer | 80.5 deg | | | 55 deg | schematic, extracted core | G |
 
 ## 5 Conversion sequence and calibration
 
@@ -130,7 +144,17 @@ paths is the row cal_gain_match of section 4.
 The power is taken from the supplies at 20 kS/s with en high, the bridge and the
 reference's own source left out. The split is given in this table.
 
-@POWER@
+| supply | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| vdda, over the 88 cycles of the power bench | 214.72 uW | | | G |
+| vdda, over the last conversion before the first code | 216.12 uW | 130.80 uW | 375.57 uW | J |
+| vccd, drivers and level shifters | 0.20 uW | | | G |
+| vccd, controller as kit cells | 0.43 uW | | | G |
+| total of both supplies (limit 280 uW at tt) | 215.35 uW | | | G |
+| reference load, ladder and subtractor divider, not in the total | 32.58 uW | | | G |
+
+The power row of the specification holds at tt only; the other corners were not run
+through the power bench.
 
 ## 7 Start-up and reset
 
@@ -158,9 +182,25 @@ The ladder's met1 resistance is not extracted.
 The controller goes through the kit's OpenROAD flow on sky130_fd_sc_hd by
 scripts/flow_alars_sar_ctrl.py: placed, clock tree and routed, with the results below.
 
-@LAYOUT@
+| figure | value |
+|---|---|
+| routing violations | 0 |
+| worst setup slack, 5 % derate, ss_n40C_1v60 | 17.05 ns |
+| worst hold slack, 5 % derate, ff_n40C_1v95 | 0.157 ns |
+| die area | 10,879.5 um2 |
+| cells | 440 |
 
-![drawn cells](datasheet_layout.png)
+These figures come from the flow bench as first run when the flow script was written,
+on the same controller; run J met the three flow rows again. The parasitics come from
+one nominal RC extraction, and the rst_n release is bounded only by a 20 ns recovery
+constraint with no synchroniser in the controller.
+
+| cell | area | run |
+|---|---|---|
+| alars_ladder | 67,245 um2 | G |
+| alars_comparator | 1,771 um2 | G |
+
+The pictures of both cells are doc/alars_ladder.png and doc/alars_comparator.png.
 
 ## 9 Model
 
@@ -203,21 +243,37 @@ comparator names its devices by number; they sit behind the pair's gate capacita
 noise bench also prints the share of the subtractor's input resistors alone, which is not
 zero, so the kit's res_high_po makes noise in .noise.
 
-@MODEL@
+The SNDR of the model at more amplitudes at ff_hot, the corner of most noise, is given in
+this table (run L).
 
-![model spectrum](datasheet_spectrum.png)
+| amplitude | 16 LSB | 64 LSB | 128 LSB | 256 LSB | 384 LSB | 448 LSB | 500 LSB |
+|---|---|---|---|---|---|---|---|
+| SNDR | 28.24 dB | 40.32 dB | 46.33 dB | 52.41 dB | 55.86 dB | 57.22 dB | 57.95 dB |
+| THD | −51.7 dB | −64.7 dB | −71.4 dB | −75.2 dB | −79.8 dB | −77.0 dB | −70.4 dB |
 
-![transfer curves](datasheet_transfer.png)
+With 100 ladder mismatch samples at tt (run L) the INL of the model read 0.094 to
+0.451 LSB and the DNL 0.125 to 0.875 LSB.
 
-![ladder INL](datasheet_inl.png)
+The model's stored offset differs from the transistors' by 1 to 2 LSB at each corner
+(−5 against −3 at tt in run J) while its codes agree within 1 LSB: the comparator
+threshold that comparator_offset measures is about 2 LSB above the one that the chain
+shows. The cause has not been traced.
+
+The plots of the model's spectrum, the transfer curves and the ladder INL are written by
+scripts/datasheet_plots.py (`make datasheet-plots`) from the folders of a whole sign-off
+run; they have not been made yet and stand in signoff/pending.
 
 ## 10 Corners
 
 The analog supply power over one conversion and the time from enable to the first code at
-each corner are shown below.
-
-![corners](datasheet_corners.png)
+each corner are in sections 4 and 6. Their plot, like the layout's, is written by
+scripts/datasheet_plots.py and has not been made yet.
 
 ## 11 Runs
 
-@RUNS@
+- Run G is .ci/run on a clean clone of commit 963d1f7 on 2026-12-24 (second release).
+- Run J is .ci/run on a clean clone of commit a7feae9 on 2026-12-24, with an empty HOME:
+  SIGNOFF PASS on all three configurations, 1921 s of wall time on 8 cores and 13,868 s
+  of CPU time. Its circuits are those of run G.
+- Run L is `make sine-amplitudes CORNER=ff_hot` and `make inl-samples CORNER=tt` on
+  commit 592f17e on 2026-12-24, whose circuits are those of run G.
