@@ -85,7 +85,8 @@ The findings of the first review are listed in this table.
      - SNDR total was 54.8 dB and the ladder kT/C share was too small
      - minor
      - shares re-split to 55.9 dB, 0.3 pF of MIM at vdac
-     - pending: the model's SNDR with noise from .noise
+     - the model bench prints sndr_db with the noise shares of the noise bench at
+       each corner; 55.86 dB at ff_hot (run L), met at every corner in run J
    * - DR-11
      - offset budget stated wrongly in sigma
      - minor
@@ -100,7 +101,8 @@ The findings of the first review are listed in this table.
      - a 1 kHz sine at 20 kS/s repeats every 20 samples
      - minor
      - 4096 samples of a 205/4096 x 20 kHz sine
-     - pending: the SNDR routine's pytest case
+     - tests/test_spectrum.py: an ideal 10-bit quantiser of the coherent sine, a known
+       distortion case and garbled records
    * - DR-14
      - the mux switched on the hold edge disturbs the fourth calibration sample
      - minor
@@ -128,7 +130,7 @@ The findings of the first review are listed in this table.
      - ladder unit area was conservative
      - minor
      - about 1000 um2 per unit
-     - pending: model_inl
+     - model_inl, 20 ladder mismatch samples at each corner: INL 0.45 LSB at most (run J)
 
 3 Second review
 ===============
@@ -162,8 +164,8 @@ checked with the shortest simulation that could show it where the part exists.
      - serious
      - the model takes the transfer curves of the subtractor, the hold and the
        buffer from transistor sweeps at each corner
-     - amp_transfer and sh_track sweep the blocks now; the model that uses them is
-       pending
+     - the model bench sweeps the subtractor and buffer curves and runs sh_track at
+       its own corner, and the model interpolates the curves (run J)
 
 4 Review of the first release
 =============================
@@ -289,8 +291,9 @@ lists them. The runs named in the last column are those of the README, section 2
    * - R3-11
      - a fault in a circuit must move a model figure by more than the SNDR margin
      - minor
-     - comes with the model
-     - pending: faults
+     - subtractor_narrow_resistors: the subtractor's resistors drawn at 0.35 um
+       width; the margin at ff_hot was 1.86 dB and the fault read 53.13 dB there
+       in `signoff sim`; caught on the sndr row in run J
    * - R3-12
      - the crossings lacked ff at 105 C with both supplies low
      - minor
