@@ -94,6 +94,10 @@ Every figure below comes from one run, named in the last column.
   and every configuration gave SIGNOFF PASS, in 1921 s of wall time and 13,868 s of CPU
   time (231 core-minutes, above the 200 that CI may take; see the note "converter: CPU
   time grew with oversubscribed cores"). Its circuits are those of run G.
+- Run K is .ci/run on a clean clone of commit 592f17e on 2026-12-24, with an empty HOME,
+  with each command bench held to two simulations at a time. Every row was met and every
+  configuration gave SIGNOFF PASS, in 1454 s of wall time and 9,719 s of CPU time
+  (162 core-minutes). The datasheet's plots are made from its folders.
 - Run L is `make sine-amplitudes CORNER=ff_hot` and `make inl-samples CORNER=tt` on commit
   592f17e; its figures are in doc/datasheet.md.
 - Run A is .ci/run on a clean clone of commit 7bdfcbd on 2026-12-23, the first release,
@@ -122,7 +126,7 @@ corners tt, ss_cold and ff_hot unless a corner is named.
 | bias start-up, from a 1 ms ramp and from the zero-current state | 50 us | 0.55 us | ss_cold | extracted core | G |
 | controller bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | logic | G |
 | hold droop at 105 C (stretch) | 0.5 LSB | 0.074 LSB | ff_hot | extracted core | G |
-| SNDR of the model with .noise estimate | 54 dB | 55.86 dB | ff_hot | model | L |
+| SNDR of the model with .noise estimate | 54 dB | 55.86 dB (57.14 at tt, 57.72 at ss_cold) | ff_hot | model | K |
 | model against transistor codes | 1 LSB | 1 LSB (0 at tt) | ss_cold, ff_hot | model, extracted core | J |
 | controller flow: violations, setup and hold slack with 5 % derate | 0, 0 ns, 0 ns | met | two Liberty corners | routed | J |
 | INL with a mismatched ladder (stretch), 20 samples | 0.5 LSB | 0.45 LSB | ss_cold | model | J |
@@ -191,6 +195,7 @@ on commit 963d1f7 alone. The last row is the measured total.
 | the rest: builds, tests, logic check, DRC, LVS and extraction of both cells, signoff's own work | | | the remainder |
 | total, measured in run G | | | 130 |
 | total, measured in run J, before each command bench was held to two simulations at a time | | | 231 |
+| total, measured in run K, converter runs at most 166 to 176 s CPU | | | 162 |
 
 The total stays under the 200 core-minutes that CI may take; run I took 165 core-minutes for
 the same runs. On a machine with 2 cores the

@@ -98,10 +98,10 @@ given, or the project's own row.
 | amplifier offset before calibration, 20 samples | −21.3 LSB | | +15.9 LSB | ±64 LSB | extracted core | G |
 | comparator offset before calibration, 20 samples | −3.2 LSB | | +14.0 LSB | ±64 LSB | extracted core | G |
 | noise at the decision besides quantisation (.noise estimate) | 0.193 LSB | 0.246 LSB | 0.324 LSB | 0.33 LSB | extracted core | G |
-| SNDR, 205/4096 x 20 kHz sine, codes 128 to 896, with noise | 55.86 dB at ff_hot; at least 54 dB at tt and ss_cold | | | 54 dB | model | L, J |
+| SNDR, 205/4096 x 20 kHz sine, codes 128 to 896, with noise | 55.86 dB (ff_hot) | 57.14 dB | 57.72 dB (ss_cold) | 54 dB | model | K |
 | SNDR without noise, same sine | | | 59.43 dB (ff_hot) | | model | L |
 | INL with a mismatched ladder, ideal front end, 20 samples at each corner | 0.12 LSB | | 0.45 LSB | 0.5 LSB (stretch) | model | J |
-| model against transistor codes, eight settings | 0 LSB (tt) | | 1 LSB (ss_cold, ff_hot) | 1 LSB | model, extracted core | J |
+| model against transistor codes, eight settings | 0 LSB (tt) | | 1 LSB (ss_cold, ff_hot) | 1 LSB | model, extracted core | J, K |
 | hold droop over a conversion at 105 C | | | 0.074 LSB | 0.5 LSB (stretch) | extracted core | G, J |
 | bias start-up | | | 0.55 us | 50 us | extracted core | G |
 | phase margin, subtractor and hold buffer | 80.5 deg | | | 55 deg | schematic, extracted core | G |
@@ -200,7 +200,7 @@ constraint with no synchroniser in the controller.
 | alars_ladder | 67,245 um2 | G |
 | alars_comparator | 1,771 um2 | G |
 
-The pictures of both cells are doc/alars_ladder.png and doc/alars_comparator.png.
+![drawn cells](datasheet_layout.png)
 
 ## 9 Model
 
@@ -259,21 +259,31 @@ The model's stored offset differs from the transistors' by 1 to 2 LSB at each co
 threshold that comparator_offset measures is about 2 LSB above the one that the chain
 shows. The cause has not been traced.
 
-The plots of the model's spectrum, the transfer curves and the ladder INL are written by
-scripts/datasheet_plots.py (`make datasheet-plots`) from the folders of a whole sign-off
-run; they have not been made yet and stand in signoff/pending.
+The plots below are written by scripts/datasheet_plots.py (`make datasheet-plots`) from
+the folders of run K. The INL is read from a ramp of eight steps a code, so it moves in
+steps of 0.125 LSB.
+
+![model spectrum](datasheet_spectrum.png)
+
+![transfer curves](datasheet_transfer.png)
+
+![ladder INL](datasheet_inl.png)
 
 ## 10 Corners
 
 The analog supply power over one conversion and the time from enable to the first code at
-each corner are in sections 4 and 6. Their plot, like the layout's, is written by
-scripts/datasheet_plots.py and has not been made yet.
+each corner are shown below (run K).
+
+![corners](datasheet_corners.png)
 
 ## 11 Runs
 
 - Run G is .ci/run on a clean clone of commit 963d1f7 on 2026-12-24 (second release).
 - Run J is .ci/run on a clean clone of commit a7feae9 on 2026-12-24, with an empty HOME:
   SIGNOFF PASS on all three configurations, 1921 s of wall time on 8 cores and 13,868 s
+  of CPU time. Its circuits are those of run G.
+- Run K is .ci/run on a clean clone of commit 592f17e on 2026-12-24, with an empty HOME:
+  SIGNOFF PASS on all three configurations, 1454 s of wall time on 8 cores and 9,719 s
   of CPU time. Its circuits are those of run G.
 - Run L is `make sine-amplitudes CORNER=ff_hot` and `make inl-samples CORNER=tt` on
   commit 592f17e on 2026-12-24, whose circuits are those of run G.
