@@ -54,7 +54,7 @@ pictures: $(LAYOUT_GDS)
 
 # The datasheet's plots from the folders of a whole sign-off run; matplotlib
 # goes into its own environment, since CI draws no plot.
-# make datasheet-plots RUN=build/signoff/alars/spec LABEL="run J"
+# make datasheet-plots RUN=build/signoff/alars/spec LABEL="run K"
 PLOT_VENV        := build/venv-plots
 PLOT_VENV_PYTHON := $(PLOT_VENV)/bin/python
 

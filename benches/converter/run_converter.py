@@ -14,7 +14,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -24,6 +23,7 @@ sys.path.insert(0, str(HERE))
 import linearity  # noqa: E402
 import netlist  # noqa: E402
 import readout  # noqa: E402
+from spice_run import run_deck, workers  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches/model"))
 import characterise  # noqa: E402
@@ -71,8 +71,6 @@ TCLK = 1 / PARAMS["fclk"]
 # ------------------------------------------------------------------------------
 # One run
 # ------------------------------------------------------------------------------
-MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.IGNORECASE | re.MULTILINE)
-
 # Release to the end of a converter run; the first valid code comes at 73
 CONVERTER_CYCLES = 76
 CONVERSION_CYCLES = 12
@@ -166,25 +164,6 @@ def run_setting(code, folder, header, cells, parents, vccd, extra="", saves=(), 
                      cycles, CALIBRATIONS + 1, 1, extra, saves)
 
 
-def run_deck(folder, label):
-    """Runs folder/run.sp in ngspice and returns its printed figures.
-
-    The CPU time of the ngspice process alone goes in as 'seconds', since runs
-    share the cores with others. No clock limit is set here: the run ends when
-    its transient ends, and the bench's own time-out belongs to signoff.
-    """
-    with open(folder / "run.log", "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file,
-                                   stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        _, status, usage = os.wait4(process.pid, 0)
-    log = (folder / "run.log").read_text()
-    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
-        raise RuntimeError(f"{label}: ngspice failed, see {folder / 'run.log'}")
-    values = {name.lower(): float(number) for name, number in MEASURE.findall(log)}
-    values["seconds"] = usage.ru_utime + usage.ru_stime
-    return values
-
-
 # ------------------------------------------------------------------------------
 # Reading a run
 # ------------------------------------------------------------------------------
@@ -274,10 +253,6 @@ def bench_inputs():
     if not COSIM.exists():
         sys.exit(f"missing {COSIM}: run make cosim")
     return work, header, cells, vccd
-
-
-def workers(runs):
-    return characterise.workers(runs)
 
 
 def model_codes(work, params, blocks):

@@ -12,8 +12,6 @@ each bench that needs the model simulates its blocks again.
 import concurrent.futures
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -23,8 +21,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches/converter"))
 
 import netlist  # noqa: E402
-
-MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?\d+)?)\s*$", re.IGNORECASE | re.MULTILINE)
+import spice_run  # noqa: E402
 
 LSB = 1.2 / 1024
 REGISTERS = 1024
@@ -66,19 +63,14 @@ def bench_deck(deck, header, cells):
 
 
 def run(deck, folder, header, cells):
-    """Runs one bench deck in its own folder; returns printed figures and the folder."""
+    """Runs one bench deck in its own folder; returns its printed figures and log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(bench_deck(deck, header, cells))
-    with open(folder / "run.log", "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file,
-                                   stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        _, status, usage = os.wait4(process.pid, 0)
-    log = (folder / "run.log").read_text()
-    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
-        raise CharacterisationError(f"{deck.name}: ngspice failed, see {folder / 'run.log'}")
-    values = {name.lower(): float(number) for name, number in MEASURE.findall(log)}
-    values["seconds"] = usage.ru_utime + usage.ru_stime
-    return values, log
+    try:
+        values = spice_run.run_deck(folder, deck.name)
+    except RuntimeError as error:
+        raise CharacterisationError(str(error)) from error
+    return values, (folder / "run.log").read_text()
 
 
 def figure(values, name, deck):
@@ -207,14 +199,9 @@ def write_parameters(path, results, with_noise):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def workers(runs):
-    """Runs side by side: ALARS_WORKERS where set, else one for each core."""
-    return max(1, min(runs, int(os.environ.get("ALARS_WORKERS", len(os.sched_getaffinity(0))))))
-
-
 def characterise(folder, header, cells, blocks):
     """Runs the named blocks side by side; returns their results by name."""
     folder.mkdir(parents=True, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(workers(len(blocks))) as pool:
+    with concurrent.futures.ThreadPoolExecutor(spice_run.workers(len(blocks))) as pool:
         futures = {name: pool.submit(BLOCKS[name], folder / name, header, cells) for name in blocks}
         return {name: future.result() for name, future in futures.items()}

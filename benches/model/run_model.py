@@ -64,14 +64,10 @@ def main():
         print(f"{key}_lsb = {results['noise'][key] / characterise.LSB:.4f}")
 
     # Sine with noise, then without, for the split of the two
-    figures = {}
-    for label, noise in (("", True), ("noiseless_", False)):
-        folder = work / f"sine_{label or 'noise'}".rstrip("_")
+    for label, noise, folder in (("", True, work / "sine_noise"), ("noiseless_", False, work / "sine_noiseless")):
         codes, values = model_run.convert(folder, params, sine_inputs(), seed=SEED, noise=noise)
-        record = folder / "sine_codes.txt"
-        np.savetxt(record, codes, fmt="%d")
-        result = spectrum.sndr(spectrum.read_codes(record, SAMPLES), CYCLES)
-        figures[label] = result
+        np.savetxt(folder / "sine_codes.txt", codes, fmt="%d")
+        result = spectrum.sndr(codes, CYCLES)
         print(f"# sine {'with' if noise else 'without'} noise: stored offset {values['stored_offset']:+.0f}, "
               f"codes {codes.min()} to {codes.max()}, {values['seconds']:.1f} s of CPU")
         print(f"{label}sndr_db = {result.sndr_db:.3f}")

@@ -187,11 +187,11 @@ on commit 963d1f7 alone. The last row is the measured total.
 | diffamp_offset | 20 samples x 3 corners | 0.5 to 3.4 s | at most 2 |
 | noise, ladder_dc (twice), sh_track, sh_droop, amp_transfer, bias_startup, both loops | 27 | 2 to 109 s | at most 13 |
 | faults: bias_startup_gate and miller_cap_decimal at 3 corners, pair_drain_crossed by LVS, raw_without_half_lsb in the logic check | 8 | | at most 1 |
-| added in the third release, estimated from single runs before CI: the converter's model blocks (front, ladder, hold, droop, comparator) | 3 corners | 108 to 113 s CPU at tt | about 6 |
-| model: blocks with noise, two 4096-sample sines | 3 corners | 141 s CPU at ff_hot | about 7 |
-| model_inl: ladder alone and a 8,225-step ramp through the model | 20 samples x 3 corners | 13.5 s CPU at tt | about 14 |
-| fault subtractor_narrow_resistors on the sndr row | up to 3 corners | 128 s CPU at tt | about 7 |
-| flow: the controller through OpenROAD, placed, clock tree, routed, two timing corners | 1 | 2 to 2.5 min CPU | about 3 |
+| added in the third release, run K: the converter's model blocks (front, ladder, hold, droop, comparator) | 3 corners | 66 to 70 s CPU | about 3.5 |
+| model: blocks with noise, two 4096-sample sines, run K | 3 corners | 91 to 100 s CPU | about 5 |
+| model_inl: ladder alone and a 8,225-step ramp through the model, run K | 20 samples x 3 corners | 3.3 s CPU for the ladder, under 2 s for the model | about 5 |
+| fault subtractor_narrow_resistors on the sndr row | up to 3 corners | 128 s CPU at tt, in `signoff sim` before CI | about 7 |
+| flow: the controller through OpenROAD, placed, clock tree, routed, two timing corners, run K | 1 | 172 s CPU | about 3 |
 | the rest: builds, tests, logic check, DRC, LVS and extraction of both cells, signoff's own work | | | the remainder |
 | total, measured in run G | | | 130 |
 | total, measured in run J, before each command bench was held to two simulations at a time | | | 231 |

@@ -184,14 +184,15 @@ scripts/flow_alars_sar_ctrl.py: placed, clock tree and routed, with the results 
 
 | figure | value |
 |---|---|
-| routing violations | 0 |
+| routing violations (run K) | 0 |
 | worst setup slack, 5 % derate, ss_n40C_1v60 | 17.05 ns |
 | worst hold slack, 5 % derate, ff_n40C_1v95 | 0.157 ns |
 | die area | 10,879.5 um2 |
 | cells | 440 |
 
-These figures come from the flow bench as first run when the flow script was written,
-on the same controller; run J met the three flow rows again. The parasitics come from
+These figures come from the flow bench in run K, which took 172 s of CPU (the slow corner
+is ss_n40C_1v60 and the fast ff_n40C_1v95; the fast corner's setup slack is 19.08 ns and
+the slow corner's hold slack 0.641 ns). The parasitics come from
 one nominal RC extraction, and the rst_n release is bounded only by a 20 ns recovery
 constraint with no synchroniser in the controller.
 
@@ -254,10 +255,11 @@ this table (run L).
 With 100 ladder mismatch samples at tt (run L) the INL of the model read 0.094 to
 0.451 LSB and the DNL 0.125 to 0.875 LSB.
 
-The model's stored offset differs from the transistors' by 1 to 2 LSB at each corner
-(−5 against −3 at tt in run J) while its codes agree within 1 LSB: the comparator
-threshold that comparator_offset measures is about 2 LSB above the one that the chain
-shows. The cause has not been traced.
+The model's stored offset lies 2 to 3 LSB below the transistors' (−5 against −3 at tt,
+−4 against −2 at ss_cold, −7 against −4 at ff_hot, run K) while its codes agree within
+1 LSB. The comparator threshold that comparator_offset measures lies 2 to 3 LSB above
+the one that the chain shows, and the cause has not been traced (note "model: stored
+offset below the transistors'").
 
 The plots below are written by scripts/datasheet_plots.py (`make datasheet-plots`) from
 the folders of run K. The INL is read from a ramp of eight steps a code, so it moves in
