@@ -12,7 +12,7 @@ MAGIC_RC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR     := build/layout
 LAYOUT_GDS     := $(LAYOUT_DIR)/alars_ladder.gds $(LAYOUT_DIR)/alars_comparator.gds
 
-.PHONY: all venv test signoff sim crossings clean layout pictures datasheet-plots sine-amplitudes inl-samples
+.PHONY: all venv test signoff sim crossings clean layout pictures datasheet-plots sine-amplitudes inl-samples second-seeds
 
 all: cosim synth venv layout model-sim
 
@@ -79,14 +79,12 @@ test: all
 # ------------------------------------------------------------------------------
 # ALARS_SETTINGS limits the converter to a few settings for the crossings; the
 # eight-point rows are judged on all eight, so sign-off never inherits it.
-# signoff runs its benches side by side on every core, so each command bench
-# runs at most ALARS_WORKERS simulations at a time to keep the cores from being
-# oversubscribed, which made every simulation's CPU time grow.
-ALARS_WORKERS ?= 2
-
+# signoff runs a command bench's three corners together, so each runs a third
+# of the cores' simulations at a time (benches/converter/spice_run.py), and
+# ALARS_WORKERS from the caller is dropped too.
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
-	  env -u ALARS_SETTINGS -u ALARS_AMPLITUDES ALARS_WORKERS=$(ALARS_WORKERS) $(SIGNOFF) run $$config || status=1; \
+	  env -u ALARS_SETTINGS -u ALARS_AMPLITUDES -u ALARS_WORKERS $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 # One bench at one corner while designing: make sim BENCH=ladder_dc CORNER=tt
@@ -102,6 +100,13 @@ sine-amplitudes: all
 
 inl-samples: all
 	$(SIGNOFF) sim signoff/alars.toml model_inl --corner $(or $(CORNER),tt) --samples $(INL_SAMPLES)
+
+# The mismatch rows on a second draw of 20 samples, since the draws of a drawn
+# cell change with its drawing
+SEED ?= 2
+second-seeds: all
+	$(SIGNOFF) sim signoff/alars.toml diffamp_offset comparator_offset --corner tt,ss_cold,ff_hot \
+	  --samples 20 --seed $(SEED) --out build/signoff/second-seeds
 
 # Block benches at the crossings of the ranges, written to doc/crossings.md
 crossings: all

@@ -57,7 +57,9 @@ xtop vdda vccd vss vref inp inn
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + sample cal comp_clk cmp alars_top
 
-.options method=gear
+* A relative tolerance of 1e-3 halves the time points of the sign-off's 1e-4
+* and moves the held level at the bit-0 decision by about 0.005 LSB.
+.options method=gear reltol=1e-3
 .tran 20n {tstop} 0 200n
 
 .control

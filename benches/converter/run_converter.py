@@ -308,13 +308,21 @@ def main():
 
     measured_codes = [results[code]["conversions"][0]["code"] for code in SETTINGS]
 
-    # The model against the transistors, code by code
+    # The model against the transistors, code by code, and raw code by raw code
+    # (code plus stored offset), so that an error of the model's stored offset
+    # cannot cancel out of the calibrated codes
     print(f"# model: blocks simulated at this corner in {model_seconds:.0f} s of CPU, no noise")
+    raw_differences = []
     for code, transistor in zip(SETTINGS, measured_codes):
         model_code, model_offset = model_results[code]
-        print(f"# setting {code}: model code {model_code}, model offset {model_offset:+d}, transistor code {transistor}")
+        transistor_raw = transistor + results[code]["offset"]
+        raw_differences.append(model_code + model_offset - transistor_raw)
+        print(f"# setting {code}: model code {model_code}, model offset {model_offset:+d}, "
+              f"transistor code {transistor}, transistor offset {results[code]['offset']:+d}")
         print(f"model_code_{code} = {model_code}")
+        print(f"model_raw_difference_{code} = {raw_differences[-1]}")
     print(f"model_agreement_lsb = {max(abs(model_results[code][0] - transistor) for code, transistor in zip(SETTINGS, measured_codes))}")
+    print(f"model_raw_agreement_lsb = {max(abs(difference) for difference in raw_differences)}")
     print(f"eight_point_error_lsb = {linearity.eight_point_error_lsb(SETTINGS, measured_codes):.4f}")
     print(f"analog_error_lsb = {float(max(abs(error) for error in analog_errors)):.4f}")
     print(f"analog_linearity_lsb = {float(max(abs(error) for error in linearity_errors)):.4f}")

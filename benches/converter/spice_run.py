@@ -8,9 +8,14 @@ import subprocess
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.IGNORECASE | re.MULTILINE)
 
 
+# signoff starts a command bench at its three corners together
+CORNERS_AT_ONCE = 3
+
+
 def workers(runs):
-    """Runs side by side: ALARS_WORKERS where set, else one for each core."""
-    return max(1, min(runs, int(os.environ.get("ALARS_WORKERS", len(os.sched_getaffinity(0))))))
+    """Runs side by side at one corner: ALARS_WORKERS where set, else a third of the cores."""
+    share = max(1, len(os.sched_getaffinity(0)) // CORNERS_AT_ONCE)
+    return max(1, min(runs, int(os.environ.get("ALARS_WORKERS", share))))
 
 
 def run_deck(folder, label):
