@@ -166,3 +166,125 @@ def test_ramp_file_reads(tmp_path):
 def test_garbled_ramp_file_fails(name, message):
     with pytest.raises(ramp.RecordError, match=message):
         ramp.read_ramp(CASES / name)
+
+
+# ------------------------------------------------------------------------------
+# Transitions from the ladder levels
+# ------------------------------------------------------------------------------
+REGISTERS = np.arange(1024)
+TIGHT = 1e-6
+
+
+def ladder(errors=None):
+    """Ideal levels r + 0.5 LSB for r = 0..1023, moved by errors {register: LSB}."""
+    levels = REGISTERS + 0.5
+    for register, error in (errors or {}).items():
+        levels[register] += error
+    return levels
+
+
+def test_ideal_ladder_transitions():
+    transitions = ramp.ladder_transitions(ladder())
+    assert np.all(np.isnan(transitions[:2]))
+    assert np.array_equal(transitions[2:], np.arange(2, 1024) - 0.5)
+    result = ramp.linearity(transitions, first=1)
+    assert result.max_inl_lsb == pytest.approx(0, abs=1e-9)
+    assert result.lsb == pytest.approx(1.0, abs=1e-12)
+
+
+def test_known_inl_is_read_exactly():
+    # register 299 sets the transition to raw code 300; a ramp of eight steps
+    # a code, on the code grid, reads this 0.518 LSB as 0.500
+    levels = ladder({299: -0.518})
+    result = ramp.linearity(ramp.ladder_transitions(levels), first=1)
+    assert result.inl[300] == pytest.approx(-0.518, abs=TIGHT)
+    assert result.max_inl_lsb == pytest.approx(0.518, abs=TIGHT)
+    inputs = np.arange(-16, 8208) / 8 + TIGHT
+    stepped = ramp.static_linearity(inputs, ramp.raw_codes(levels, inputs), first=1)
+    assert stepped.max_inl_lsb == pytest.approx(0.5, abs=TIGHT)
+
+
+@pytest.mark.parametrize("first, second", [(0.7, -0.3), (-0.3, 0.7), (-0.7, 0.3), (0.3, -0.7)])
+def test_worst_level_is_picked_in_both_orders(first, second):
+    result = ramp.linearity(ramp.ladder_transitions(ladder({200: first, 700: second})), first=1)
+    assert result.inl[201] == pytest.approx(first, abs=TIGHT)
+    assert result.inl[701] == pytest.approx(second, abs=TIGHT)
+    assert result.dnl[200] == pytest.approx(first, abs=TIGHT)
+    assert result.dnl[201] == pytest.approx(-first, abs=TIGHT)
+    assert result.max_inl_lsb == pytest.approx(0.7, abs=TIGHT)
+    assert result.max_dnl_lsb == pytest.approx(0.7, abs=TIGHT)
+
+
+def test_non_monotonic_ladder_agrees_with_a_fine_ramp():
+    # register 300 below register 299: the search skips codes, and the first
+    # crossing of each code is still exact
+    levels = ladder({300: -1.6, 600: 1.3})
+    exact = ramp.ladder_transitions(levels)
+    inputs = -2.0 + 0.001 * (np.arange(1028000) + 0.5)
+    fine = ramp.static_linearity(inputs, ramp.raw_codes(levels, inputs), first=1)
+    assert np.nanmax(np.abs(fine.transitions[2:] - exact[2:])) < 0.001
+    assert ramp.linearity(exact, first=1).max_inl_lsb == pytest.approx(fine.max_inl_lsb, abs=0.002)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda levels: levels[:-1], "1023 ladder levels"),
+    (lambda levels: np.append(levels, 1024.5), "1025 ladder levels"),
+    (lambda levels: np.where(REGISTERS == 17, np.nan, levels), "register 17 is missing"),
+    (lambda levels: [str(level) for level in levels[:-1]] + ["x"], "not numbers"),
+])
+def test_garbled_levels_fail(change, message):
+    with pytest.raises(ramp.RecordError, match=message):
+        ramp.ladder_transitions(change(ladder()))
+
+
+def test_ramp_codes_must_match_the_search():
+    levels = ladder({450: 0.3})
+    inputs = np.arange(-16, 8208) / 8 + 1 / 16
+    codes = ramp.raw_codes(levels, inputs)
+    ramp.check_codes(inputs, codes, codes.copy())
+    moved = codes.copy()
+    moved[int(np.searchsorted(codes, 451))] -= 1
+    with pytest.raises(ramp.RecordError, match="1 of 8224 ramp codes differ"):
+        ramp.check_codes(inputs, moved, codes)
+    with pytest.raises(ramp.RecordError, match="8223 codes against 8224"):
+        ramp.check_codes(inputs, codes[:-1], codes)
+
+
+# ------------------------------------------------------------------------------
+# Through the model
+# ------------------------------------------------------------------------------
+@pytest.fixture
+def model_inl():
+    import model_run
+    import run_model_inl
+    assert model_run.RUNNER.is_file(), f"{model_run.RUNNER} missing, build it with make model-sim"
+    return run_model_inl, model_run.LSB
+
+
+def test_model_reads_known_inl(model_inl, tmp_path):
+    bench, lsb = model_inl
+    result, stepped, values = bench.model_linearity(tmp_path, ladder({299: -0.518}) * lsb)
+    assert values["stored_offset"] == 0
+    assert result.max_inl_lsb == pytest.approx(0.518, abs=TIGHT)
+    assert stepped.max_inl_lsb == pytest.approx(0.5, abs=TIGHT)
+
+
+@pytest.mark.parametrize("shift, offset", [(0.6, -1), (-0.6, 1)])
+def test_model_judges_raw_codes_whatever_the_offset(model_inl, tmp_path, shift, offset):
+    # a ladder moved as a whole changes the stored offset and no INL
+    bench, lsb = model_inl
+    result, stepped, values = bench.model_linearity(tmp_path, (ladder({200: 0.25}) + shift) * lsb)
+    assert values["stored_offset"] == offset
+    assert stepped is None
+    assert result.inl[201] == pytest.approx(0.25, abs=TIGHT)
+    assert result.max_inl_lsb == pytest.approx(0.25, abs=TIGHT)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda levels: np.where(REGISTERS == 1023, 1026.5, levels), "outside the ramp"),
+    (lambda levels: levels[:1000], "1000 ladder levels"),
+])
+def test_model_ramp_with_a_bad_ladder_fails(model_inl, tmp_path, change, message):
+    bench, lsb = model_inl
+    with pytest.raises(ramp.RecordError, match=message):
+        bench.model_linearity(tmp_path, change(ladder()) * lsb)
