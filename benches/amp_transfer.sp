@@ -49,12 +49,14 @@ cw_vamp  vamp  0 30f
 cw_vsh   vsh   0 40f
 
 * ------------------------------------------------------------------------------
-* Sweep the sense half so that vamp spans 0.075 to 1.125 V
+* Sweep the sense half so that vamp spans 0.15 to 1.125 V
 * ------------------------------------------------------------------------------
+* The range starts at 0.15 V because below it the output NMOS of each op-amp
+* leaves saturation at ff_hot and the loop gain falls steeply.
 .control
 save vamp vsh sense refh
 op
-let vlo = 0.6 + (0.075 - v(vamp))/8
+let vlo = 0.6 + (0.15 - v(vamp))/8
 let vhi = 0.6 + (1.125 - v(vamp))/8
 let vstep = (vhi - vlo)/40
 dc vsense $&vlo $&vhi $&vstep

@@ -9,13 +9,13 @@ sh_track: sample-and-hold tracking error and pedestal
 .include $ROOT/circuits/alars_comparator.sp
 .include $ROOT/benches/alars_params.sp
 
-* input level before each of the six conversions
+* input level before each of the six conversions, over the analog range
 .param lev0 = 0.6
-.param lev1 = 0.075
+.param lev1 = 0.15
 .param lev2 = 1.125
 .param lev3 = 0.3
 .param lev4 = 0.9
-.param lev5 = 0.075
+.param lev5 = 0.15
 .param tconv = {12*tclk}
 
 * ------------------------------------------------------------------------------
