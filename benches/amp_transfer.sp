@@ -59,7 +59,9 @@ op
 let vlo = 0.6 + (0.15 - v(vamp))/8
 let vhi = 0.6 + (1.125 - v(vamp))/8
 let vstep = (vhi - vlo)/40
-dc vsense $&vlo $&vhi $&vstep
+* half a step past the top, so that rounding cannot drop the last point
+let vend = vhi + vstep/2
+dc vsense $&vlo $&vend $&vstep
 let lsbv = 1.2/1024
 
 * subtractor, vamp against the bridge difference
