@@ -84,6 +84,97 @@ take their ends together.
 | ss_cold | ss | 3.0 V | 1.62 V | −40 C | high |
 | ff_hot | ff | 3.6 V | 1.98 V | 105 C | low |
 
+### 3.1 Analog range
+
+The subtractor output vamp and the held sample vsh are specified from 0.15 to 1.125 V,
+raw codes 128 to 960. The bottom is set by the output NMOS of alars_opamp (xn6), which
+sinks the output current in the subtractor and in the hold buffer alike. xn6 runs in
+weak inversion, where the drain current saturates only with about 4 kT/q of Vds, 130 mV
+at 105 C. At ff_hot it reaches that near 0.133 V, and 0.15 V leaves about 18 mV to spare.
+Below it the loop gain falls steeply: at 0.075 V the subtractor's loop gain at ff_hot is
+a fifth of its value at 0.15 V and Vds lies below the kit's own Vdsat.
+
+The operating point of xn6 and the loop gain at 0.1 Hz against the output level at
+ff_hot are given in this table. The loop gains at 0.15 V and at mid-scale are 7,033 and
+21,782 at tt, 6,930 and 14,778 at ss_cold for the subtractor, and 61,842 and 328,195 at
+tt, 61,401 and 190,348 at ss_cold for the buffer.
+
+| output level | subtractor Vds | Vdsat | loop gain | hold buffer Vds | Vdsat | loop gain |
+|---|---|---|---|---|---|---|
+| 0.075 V | 72.9 mV | 73.8 mV | 502 | 74.5 mV | 63.4 mV | 5,976 |
+| 0.100 V | 97.8 mV | 72.1 mV | 968 | 99.5 mV | 62.6 mV | 11,842 |
+| 0.125 V | 122.8 mV | 71.2 mV | 1,667 | 124.5 mV | 62.2 mV | 20,735 |
+| 0.150 V | 147.7 mV | 70.7 mV | 2,558 | 149.5 mV | 62.0 mV | 32,445 |
+| 0.200 V | 197.6 mV | 70.2 mV | 4,547 | 199.5 mV | 61.8 mV | 61,250 |
+| 0.600 V | 596.8 mV | 68.5 mV | 10,640 | 599.5 mV | 61.2 mV | 221,172 |
+
+These figures come from `signoff sim benches/study/alars_study.toml amp_headroom
+--corner tt,ss_cold,ff_hot --schematic -j 2` on commit 300ab0b, every block a schematic.
+The subtractor is opened at its amplifier output with the hold tracking as its load, and
+the buffer at its output with the comparator evaluating.
+
+The calibrated code is the raw code less the stored offset o, so the analog range covers
+calibrated codes 128 − o to 960 − o, clamped at 1023. The consequence for each stored
+offset is given in this table.
+
+| stored offset | codes in the analog range | SNDR sine, codes 128 to 896 | eight settings, codes 192 to 832 |
+|---|---|---|---|
+| −64 LSB | 192 to 1023 | codes 128 to 191 below it, vamp down to 0.075 V | inside, 192 at its bottom |
+| −32 LSB | 160 to 992 | codes 128 to 159 below it | inside |
+| 0 | 128 to 960 | inside | inside |
+| +32 LSB | 96 to 928 | inside | inside |
+| +64 LSB | 64 to 896 | inside, 896 at its top | inside |
+
+The eight settings therefore stay in the analog range for every stored offset of the
+calibration range (±64 LSB). The SNDR sine stays in it for stored offsets from 0 to
++64 LSB, and with a negative offset its lowest −o codes are converted below 0.15 V. The
+offsets stored so far are −20 to +9 LSB in the 15 chain mismatch runs of run G and −7 to
+−4 LSB in the model at the three corners (run K), so up to 20 codes of the sine lie
+below the range. The model's SNDR still counts them, because the subtractor and buffer
+curves that it uses are swept over ±80 mV at the bridge, past both ends of the range.
+
+The rows that hold the range are given in this table, from `signoff sim
+signoff/alars.toml amp_transfer sh_track -j 2` on commit 46a828b (sh_track) and
+`signoff sim signoff/alars.toml amp_transfer -j 2` on commit 2369e7b (amp_transfer),
+with the extracted comparator as the load.
+
+| row | tt | ss_cold | ff_hot | ff_passives_high | limit |
+|---|---|---|---|---|---|
+| subtractor nonlinearity, 0.15 to 1.125 V | 0.0032 LSB | 0.0044 LSB | 0.0075 LSB | | 0.1 LSB |
+| hold buffer nonlinearity, 0.15 to 1.125 V | 0.0003 LSB | 0.0013 LSB | 0.0004 LSB | | 0.1 LSB |
+| hold track error after two cycles, 0.15 to 1.125 V | 0.0067 LSB | 0.0071 LSB | 0.0110 LSB | 0.0089 LSB | 0.05 LSB |
+
+### 3.2 Source impedance of vref
+
+The ladder's current from vref changes with the register, from 10.0 to 40.0 uA at tt
+(17.5 uA at mid-scale), 9.1 to 36.3 uA at ss_cold and 11.2 to 44.6 uA at ff_hot. Through
+the source impedance of vref each ladder level therefore moves by its own amount. The
+level that decides a transition is the one set for the last comparison, so the static
+levels give the error of the converter. The source impedance of vref must be at most
+5 ohm, which costs at most 0.11 LSB, within a tenth (0.15 LSB) of the 1.5 LSB limit of the
+eight-point error.
+
+The largest change of a ladder level against the line through the levels of registers 0
+and 1023, compared with a 1 mohm source, is given in this table. It grows in proportion
+to the impedance, by 0.022 LSB per ohm at ff_hot.
+
+| source impedance | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 ohm | 0.020 LSB | 0.018 LSB | 0.022 LSB |
+| 2 ohm | 0.039 LSB | 0.035 LSB | 0.044 LSB |
+| 5 ohm | 0.098 LSB | 0.089 LSB | 0.109 LSB |
+| 10 ohm | 0.195 LSB | 0.177 LSB | 0.218 LSB |
+| 20 ohm | 0.391 LSB | 0.355 LSB | 0.436 LSB |
+| 50 ohm | 0.975 LSB | 0.886 LSB | 1.088 LSB |
+
+A change of scale is left out of the table. It moves the level of register 1023 by
+−0.048 LSB at 5 ohm and ff_hot, counts as gain error, and is shared in part by a bridge
+that is excited from the same pin. The currents of the bridge and of the subtractor's
+divider do not change during a conversion. The figures come from `signoff sim
+benches/study/alars_study.toml vref_source --corner tt,ss_cold,ff_hot -j 2` on commit
+300ab0b, with the extracted ladder and comparator, the comparator in reset as the
+ladder's load.
+
 ## 4 Electrical characteristics
 
 The characteristics below are the worst case or the range over the three corners, and over
