@@ -14,5 +14,6 @@ there. The eight settings stay inside the range for every stored offset within
 section 3.1). subtractor_linearity fell from 0.044 to 0.0075 LSB at ff_hot.
 
 Run: `signoff sim benches/study/alars_study.toml amp_headroom --corner
-tt,ss_cold,ff_hot --schematic -j 2` and `signoff sim signoff/alars.toml amp_transfer
-sh_track -j 2`, before and after the change.
+tt,ss_cold,ff_hot --schematic -j 2` on commit 300ab0b, and `signoff sim
+signoff/alars.toml amp_transfer sh_track -j 2` on commits 46a828b and 2369e7b after the
+change; the figure before it is that of run G.
