@@ -71,8 +71,9 @@ def model_linearity(folder, levels):
     expected = np.clip(ramp.raw_codes(levels_lsb, positions) - offset, 0, ramp.TOP)
     ramp.check_codes(positions, codes, expected)
     result = ramp.linearity(ramp.ladder_transitions(levels_lsb), first=LOWEST_RAW)
-    stepped = ramp.static_linearity(positions, np.clip(codes + offset, 0, ramp.TOP), first=LOWEST_RAW) \
-        if offset == 0 else None
+
+    # the ramp's own reading, for comparison, where its codes are the raw codes
+    stepped = ramp.static_linearity(positions, codes, first=LOWEST_RAW) if offset == 0 else None
     return result, stepped, values
 
 
