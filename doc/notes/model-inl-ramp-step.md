@@ -20,5 +20,11 @@ steps on a ladder that is not monotonic, keep the figure when the whole ladder m
 ±0.6 LSB and the stored offset becomes ±1, and fail on a missing or garbled level, a
 level outside the ramp, and a ramp code that differs from the search.
 
-Run: `build/venv/bin/python -m pytest -q tests` and
-`signoff sim signoff/alars.toml model_inl --corner tt --samples 20 -j 2`.
+With 20 samples the INL read 0.052 to 0.398 LSB at tt, 0.064 to 0.409 at ss_cold and
+0.038 to 0.383 at ff_hot, every stored offset zero. A sample took 3.1 to 4.9 s of CPU for
+the ladder and 1.1 to 2.3 s for the model, and the 60 samples about 5.5 core-minutes
+with signoff's own work.
+
+Run: `build/venv/bin/python -m pytest -q tests`, and `signoff sim signoff/alars.toml
+model_inl --corner tt --samples 20 -j 2` on commit e74f7c6 (ss_cold and ff_hot alike on
+commit 8520d4f), timed with /usr/bin/time.
