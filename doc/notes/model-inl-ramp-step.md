@@ -21,7 +21,7 @@ steps on a ladder that is not monotonic, keep the figure when the whole ladder m
 level outside the ramp, and a ramp code that differs from the search.
 
 With 20 samples the INL read 0.052 to 0.398 LSB at tt, 0.064 to 0.409 at ss_cold and
-0.038 to 0.383 at ff_hot, every stored offset zero. A sample took 3.1 to 4.9 s of CPU for
+0.038 to 0.383 at ff_hot, every stored offset zero. A sample took 2.4 to 6.0 s of CPU for
 the ladder and 1.1 to 2.3 s for the model, and the 60 samples about 5.5 core-minutes
 with signoff's own work.
 
