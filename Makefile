@@ -12,7 +12,7 @@ MAGIC_RC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR     := build/layout
 LAYOUT_GDS     := $(LAYOUT_DIR)/alars_ladder.gds $(LAYOUT_DIR)/alars_comparator.gds
 
-.PHONY: all venv test signoff sim crossings clean layout pictures datasheet-plots sine-amplitudes inl-samples second-seeds
+.PHONY: all venv test signoff sim crossings clean layout pictures datasheet-plots sine-amplitudes inl-samples second-seeds studies
 
 all: cosim synth venv layout model-sim
 
@@ -107,6 +107,11 @@ SEED ?= 2
 second-seeds: all
 	$(SIGNOFF) sim signoff/alars.toml diffamp_offset comparator_offset --corner tt,ss_cold,ff_hot \
 	  --samples 20 --seed $(SEED) --out build/signoff/second-seeds
+
+# Design studies behind the datasheet's analog range and vref source impedance
+studies: all
+	$(SIGNOFF) sim benches/study/alars_study.toml amp_headroom vref_source --corner tt,ss_cold,ff_hot \
+	  --out build/signoff/studies
 
 # Block benches at the crossings of the ranges, written to doc/crossings.md
 crossings: all

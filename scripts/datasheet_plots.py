@@ -116,7 +116,7 @@ def transfer_plot(run, label, output):
     for corner in CORNERS:
         table = np.loadtxt(need(run / "model" / corner / "blocks/front/front_curve.txt"))
         vdiff, vamp, vsh = table[:, 1], table[:, 2], table[:, 3]
-        span = (vamp > 0.075) & (vamp < 1.125)
+        span = (vamp > 0.15) & (vamp < 1.125)
         for axis, x, y in ((axes[0], vdiff, vamp), (axes[1], vamp, vsh)):
             fit = np.polyfit(x[span], y[span], 1)
             axis.plot(x[span] * 1e3, (y[span] - np.polyval(fit, x[span])) / LSB, linewidth=0.8, color=COLOURS[corner],

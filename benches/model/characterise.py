@@ -39,7 +39,7 @@ NOISE_SHARES = {
 }
 
 # sh_track: vamp levels of its six conversions, and its hold span of sh_droop
-TRACK_LEVELS = [0.6, 0.075, 1.125, 0.3, 0.9, 0.075]
+TRACK_LEVELS = [0.6, 0.15, 1.125, 0.3, 0.9, 0.15]
 DROOP_SECONDS = 9.5 / 240e3 - 1.01e-6
 
 
