@@ -7,6 +7,8 @@ stood near 30 on 8 cores. signoff runs its benches side by side on every core, a
 converter, the model and the chain benches each started one simulation for every core on
 top of that.
 
-Each command bench now runs at most ALARS_WORKERS simulations at a time, 2 unless set,
-and the converter's model blocks share its pool with the eight settings. The Makefile's
-signoff target sets it; `signoff sim` outside make still uses every core.
+Each command bench then ran at most ALARS_WORKERS simulations at a time, 2 unless set,
+and the converter's model blocks share its pool with the eight settings. Since the fourth
+release the number is a third of the cores that the process may use, at least one, with
+ALARS_WORKERS as an override (the note "converter: what a chain run's CPU time is spent
+on").

@@ -23,8 +23,8 @@ The chain deck (benches/converter/converter.sp), which the converter, the chain 
 and the power benches share, now sets reltol 1e-3 with Gear's method and a 200 ns step.
 
 `ALARS_WORKERS=1 signoff sim signoff/alars.toml converter --corner tt,ss_cold,ff_hot -j 2`
-on commit b953295 with the deck tolerance of commit 3ee3206 gave the codes and figures of run G at every corner: eight-point error
-0, 0.6423 and 0.4280 LSB, gain error 0, +0.1562 and −0.3124 %FS, first valid code 73
+on commit b953295 with the deck tolerance of commit 3ee3206 gave the codes and figures of
+run G at every corner: eight-point error 0, 0.6423 and 0.4280 LSB, gain error 0, +0.1562 and −0.3124 %FS, first valid code 73
 cycles, model agreement 0, 1 and 1 LSB at tt, ss_cold and ff_hot. Each run took 75 to
 110 s of CPU, and the three corners with the model's blocks 2,343 s of CPU (39
 core-minutes) against about 72 in run K.
