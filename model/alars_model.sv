@@ -16,7 +16,8 @@ module alars_model (
   output logic [9:0] code,
   output logic       valid,
   output logic       cal_busy,
-  output logic       cal_overflow
+  output logic       cal_overflow,
+  output logic       pwr_on
 );
 
   import alars_model_pkg::*;
@@ -90,7 +91,8 @@ module alars_model (
     .code         (code),
     .valid        (valid),
     .cal_busy     (cal_busy),
-    .cal_overflow (cal_overflow)
+    .cal_overflow (cal_overflow),
+    .pwr_on       (pwr_on)
   );
 
 endmodule

@@ -14,7 +14,8 @@ module alars_sar_ctrl (
   output logic [9:0] code,
   output logic       valid,
   output logic       cal_busy,
-  output logic       cal_overflow
+  output logic       cal_overflow,
+  output logic       pwr_on
 );
 
   // ----------------------------------------------------------------------------
@@ -94,18 +95,25 @@ module alars_sar_ctrl (
                    : corrected[9:0];
 
   // ----------------------------------------------------------------------------
-  // Start-up count and enable synchroniser
+  // Enable synchroniser, analog power and start-up count
   // ----------------------------------------------------------------------------
+  // pwr_on follows the synchronised en on the same edge that idles the
+  // sequencer, so a conversion under way when en falls is dropped before its
+  // comparator loses supply. The start-up wait begins again with every power-up.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       startup_count <= '0;
       en_sync       <= '0;
       en_last       <= 1'b0;
+      pwr_on        <= 1'b0;
     end else begin
-      if (!startup_done)
+      if (!en_level)
+        startup_count <= '0;
+      else if (!startup_done)
         startup_count <= startup_count + 4'd1;
       en_sync <= {en_sync[0], en};
       en_last <= en_sync[1];
+      pwr_on  <= en_level;
     end
   end
 
@@ -117,7 +125,7 @@ module alars_sar_ctrl (
       state        <= IDLE;
       cycle        <= '0;
       pass         <= '0;
-      ladder       <= MID_SCALE;
+      ladder       <= '0;
       probe        <= '0;
       sum          <= '0;
       offset       <= '0;
@@ -130,12 +138,12 @@ module alars_sar_ctrl (
     end else begin
       valid <= 1'b0;
 
-      // Idle while en is low
+      // Idle while en is low, ladder at register 0 so that it draws no current
       if (!en_level) begin
         state     <= IDLE;
         cycle     <= '0;
         pass      <= '0;
-        ladder    <= MID_SCALE;
+        ladder    <= '0;
         probe     <= '0;
         sample    <= 1'b1;
         bit_phase <= 1'b0;
@@ -146,6 +154,7 @@ module alars_sar_ctrl (
         state    <= SETTLE;
         cycle    <= '0;
         pass     <= '0;
+        ladder   <= MID_SCALE;
         sum      <= '0;
         cal_busy <= 1'b1;
 

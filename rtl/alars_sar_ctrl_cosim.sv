@@ -7,7 +7,7 @@
 // vector's most significant bit.
 module alars_sar_ctrl_cosim (
   input  logic [3:0]  din,
-  output logic [25:0] dout
+  output logic [26:0] dout
 );
 
   logic [9:0] dac;
@@ -18,6 +18,7 @@ module alars_sar_ctrl_cosim (
   logic       valid;
   logic       cal_busy;
   logic       cal_overflow;
+  logic       pwr_on;
 
   alars_sar_ctrl ctrl (
     .clk          (din[0]),
@@ -31,9 +32,10 @@ module alars_sar_ctrl_cosim (
     .code         (code),
     .valid        (valid),
     .cal_busy     (cal_busy),
-    .cal_overflow (cal_overflow)
+    .cal_overflow (cal_overflow),
+    .pwr_on       (pwr_on)
   );
 
-  assign dout = {dac, sample, cal, comp_clk, code, valid, cal_busy, cal_overflow};
+  assign dout = {dac, sample, cal, comp_clk, code, valid, cal_busy, cal_overflow, pwr_on};
 
 endmodule

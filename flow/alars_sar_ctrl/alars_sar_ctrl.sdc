@@ -22,7 +22,7 @@ create_generated_clock -name comp_clk -source [get_ports clk] -combinational -in
 # Drivers and loads
 # ------------------------------------------------------------------------------
 set cpu_inputs     [get_ports {clk en rst_n}]
-set analog_outputs [get_ports {dac[*] sample cal comp_clk}]
+set analog_outputs [get_ports {dac[*] sample cal comp_clk pwr_on}]
 set cpu_outputs    [get_ports {code[*] valid cal_busy cal_overflow}]
 
 # cmp comes from the core inverter of the down level shifter, about an inv_1
@@ -74,6 +74,6 @@ set_false_path -hold -from [get_ports {en rst_n}]
 # of the 2083 ns high half to settle after its up level shifters, and the CPU reads
 # code on valid, so one tight budget serves both.
 set output_budget 20
-set outputs       [concat [get_ports {dac[*] sample cal}] $cpu_outputs]
+set outputs       [concat [get_ports {dac[*] sample cal pwr_on}] $cpu_outputs]
 set_output_delay {*}$outside -max [expr {$clk_period - $output_budget}] $outputs
 set_output_delay {*}$outside -min 0 $outputs

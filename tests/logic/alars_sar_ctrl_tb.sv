@@ -11,8 +11,10 @@ module alars_sar_ctrl_tb;
   // ----------------------------------------------------------------------------
   localparam realtime HALF_PERIOD = 2083.333;
   localparam realtime STROBE      = 100.0;
-  localparam int      FIRST_VALID = 67;
-  localparam int      FIRST_RESET = 73;
+  localparam int      FIRST_VALID = 75;
+  localparam int      FIRST_RESET = 75;
+  localparam int      POWER_EDGE  = 3;
+  localparam int      POWER_HOLD  = 14;
   localparam real     GAIN        = 8.0;
   localparam int      WATCHDOG    = 12000;
 
@@ -34,6 +36,7 @@ module alars_sar_ctrl_tb;
   logic       valid;
   logic       cal_busy;
   logic       cal_overflow;
+  logic       pwr_on;
 
   always #(HALF_PERIOD) clk = ~clk;
 
@@ -49,7 +52,8 @@ module alars_sar_ctrl_tb;
     .code         (code),
     .valid        (valid),
     .cal_busy     (cal_busy),
-    .cal_overflow (cal_overflow)
+    .cal_overflow (cal_overflow),
+    .pwr_on       (pwr_on)
   );
 
   // ----------------------------------------------------------------------------
@@ -104,7 +108,7 @@ module alars_sar_ctrl_tb;
   int passed  = 0;
   int failed  = 0;
   bit watch_x = 1'b0;
-  bit [7:0] unknown_seen = '0;
+  bit [8:0] unknown_seen = '0;
 
   // Works on the RTL and on the synthesised netlist alike
   function automatic int stored_offset();
@@ -132,6 +136,7 @@ module alars_sar_ctrl_tb;
       if ($isunknown(valid))        unknown_seen[5]  = 1'b1;
       if ($isunknown(cal_busy))     unknown_seen[6]  = 1'b1;
       if ($isunknown(cal_overflow)) unknown_seen[7]  = 1'b1;
+      if ($isunknown(pwr_on))       unknown_seen[8]  = 1'b1;
     end
   end
 
@@ -145,6 +150,21 @@ module alars_sar_ctrl_tb;
   always @(posedge clk) begin
     #(STROBE);
     if (comp_clk !== 1'b0) comp_clk_errors++;
+  end
+
+  // Nothing runs on the analog side while it is powered down
+  int unpowered_pulses  = 0;
+  int unpowered_strobes = 0;
+  int unpowered_dac     = 0;
+  always @(posedge comp_clk) begin
+    if (pwr_on !== 1'b1) unpowered_pulses++;
+  end
+  always @(posedge clk) begin
+    #(STROBE);
+    if (watch_x && pwr_on === 1'b0) begin
+      if (valid !== 1'b0)                 unpowered_strobes++;
+      if (dac !== 10'd0 || cal !== 1'b0)  unpowered_dac++;
+    end
   end
 
   // Mux release on the rising edge a cycle after the hold opens
@@ -241,8 +261,8 @@ module alars_sar_ctrl_tb;
     check(strobes == 0, $sformatf("%s: %0d valid strobes in idle", label, strobes));
     check(busy == 0,    $sformatf("%s: cal or cal_busy high in idle", label));
     check(moved == 0,   $sformatf("%s: code or cal_overflow changed in idle", label));
-    check(sample == 1'b1 && dac == 10'd512,
-          $sformatf("%s: idle rest sample %0b dac %0d", label, sample, dac));
+    check(sample == 1'b1 && dac == 10'd0 && pwr_on == 1'b0,
+          $sformatf("%s: idle rest sample %0b dac %0d pwr_on %0b", label, sample, dac, pwr_on));
   endtask
 
   // One conversion, cycle by cycle, against the SAR search of a known level
@@ -301,10 +321,10 @@ module alars_sar_ctrl_tb;
   endtask
 
   task automatic check_reset_outputs(input string label);
-    check(dac === 10'd512 && sample === 1'b1 && cal === 1'b0 && comp_clk === 1'b0 && code === 10'd0
-          && valid === 1'b0 && cal_busy === 1'b0 && cal_overflow === 1'b0,
-          $sformatf("%s: dac %0d sample %b cal %b comp_clk %b code %0d valid %b cal_busy %b cal_overflow %b",
-                    label, dac, sample, cal, comp_clk, code, valid, cal_busy, cal_overflow));
+    check(dac === 10'd0 && sample === 1'b1 && cal === 1'b0 && comp_clk === 1'b0 && code === 10'd0
+          && valid === 1'b0 && cal_busy === 1'b0 && cal_overflow === 1'b0 && pwr_on === 1'b0,
+          $sformatf("%s: dac %0d sample %b cal %b comp_clk %b code %0d valid %b cal_busy %b cal_overflow %b pwr_on %b",
+                    label, dac, sample, cal, comp_clk, code, valid, cal_busy, cal_overflow, pwr_on));
   endtask
 
   // Reset in the bit phase with comp_clk high, en held high throughout
@@ -353,6 +373,63 @@ module alars_sar_ctrl_tb;
     check(code_errors == 0, $sformatf("sine: %0d of %0d codes wrong", code_errors, SINE_CONVERSIONS));
   endtask
 
+  // Power-up from idle: pwr_on rises with the sequencer, and the hold first
+  // opens a whole start-up wait later
+  task automatic check_power_up(input string label);
+    int edges = 0;
+    int holds = 0;
+    check(pwr_on === 1'b0, $sformatf("%s: pwr_on high before en", label));
+    set_en(1'b1);
+    do begin
+      @(posedge clk);
+      edges++;
+      #(STROBE);
+    end while (pwr_on !== 1'b1 && edges < 20);
+    check(edges == POWER_EDGE && cal_busy === 1'b1 && dac == 10'd512,
+          $sformatf("%s: pwr_on rose %0d edges after en, expected %0d, cal_busy %b dac %0d",
+                    label, edges, POWER_EDGE, cal_busy, dac));
+    do begin
+      @(posedge clk);
+      holds++;
+      #(STROBE);
+    end while (sample !== 1'b0 && holds < 40);
+    check(holds == POWER_HOLD && pwr_on === 1'b1,
+          $sformatf("%s: first hold %0d cycles after pwr_on, expected %0d", label, holds, POWER_HOLD));
+  endtask
+
+  // Power-down: pwr_on falls on the edge that idles the sequencer
+  task automatic check_power_down(input string label);
+    int edges = 0;
+    set_en(1'b0);
+    do begin
+      @(posedge clk);
+      edges++;
+      #(STROBE);
+    end while (pwr_on !== 1'b0 && edges < 20);
+    check(edges == POWER_EDGE && sample === 1'b1 && dac == 10'd0 && !cal_busy && !valid,
+          $sformatf("%s: pwr_on fell %0d edges after en, expected %0d, sample %b dac %0d cal_busy %b",
+                    label, edges, POWER_EDGE, sample, dac, cal_busy));
+  endtask
+
+  // en falls so that the last bit decision would come on the powering-down edge
+  task automatic check_dropped_conversion();
+    logic [9:0] code_held;
+    int         strobes = 0;
+    next_valid();
+    code_held = code;
+    set_signal(211.0);
+    repeat (9) @(posedge clk);
+    set_en(1'b0);
+    repeat (6) begin
+      @(posedge clk);
+      #(STROBE);
+      if (valid) strobes++;
+    end
+    check(strobes == 0 && code == code_held && pwr_on === 1'b0,
+          $sformatf("conversion cut by en: %0d strobes, code %0d, held %0d, pwr_on %b",
+                    strobes, code, code_held, pwr_on));
+  endtask
+
   // ----------------------------------------------------------------------------
   // Sequence
   // ----------------------------------------------------------------------------
@@ -367,6 +444,7 @@ module alars_sar_ctrl_tb;
     rst_n = 1'b0;
     #(3 * HALF_PERIOD);
     watch_x = 1'b1;
+    check(pwr_on === 1'b0 && dac === 10'd0, "pwr_on low and ladder at 0 in reset");
 
     // en rising with the release of reset
     #(HALF_PERIOD / 2);
@@ -387,6 +465,21 @@ module alars_sar_ctrl_tb;
     check_code(-511.0, 0);
     check_code(-520.0, 0);
     check_code(520.0,  0);
+
+    // Conversion dropped by en, power-down and power-up edges, restarted wait
+    check_dropped_conversion();
+    repeat (4) @(posedge clk);
+    check_power_up("power-up after a cut conversion");
+    count_to_valid(cycles);
+    check(cycles == FIRST_VALID - POWER_EDGE - POWER_HOLD,
+          $sformatf("power-up: first valid %0d cycles after the first hold", cycles));
+    check(code == expected_code(512.0 + signal_level, 0), $sformatf("power-up: first code %0d", code));
+    check_power_down("power-down after a code");
+    repeat (2) @(posedge clk);
+    check_power_up("power-up after two idle cycles");
+    check_power_down("power-down in calibration");
+    set_signal(0.0);
+    set_en(1'b1);
 
     // en dropped in cycle 0
     next_valid();
@@ -439,7 +532,7 @@ module alars_sar_ctrl_tb;
     check_idle(12, code_before, overflow_before, "en low in calibration");
 
     set_en(1'b1);
-    repeat (50) @(posedge clk);
+    repeat (58) @(posedge clk);
     check(cal_busy && !cal, "mux not released late in the last calibration conversion");
     set_en(1'b0);
     repeat (3) @(posedge clk);
@@ -500,8 +593,11 @@ module alars_sar_ctrl_tb;
     // Slow sine
     check_sine(23);
 
-    // Edge and release monitors
+    // Edge, power and release monitors
     check(comp_clk_errors == 0, $sformatf("comparator clock high with clk high %0d times", comp_clk_errors));
+    check(unpowered_pulses == 0 && unpowered_strobes == 0 && unpowered_dac == 0,
+          $sformatf("with pwr_on low: %0d comparator clocks, %0d valid strobes, %0d cycles of ladder or cal not at rest",
+                    unpowered_pulses, unpowered_strobes, unpowered_dac));
     check(release_count > 0 && release_errors == 0,
           $sformatf("mux release: %0d of %0d not on the rising edge a cycle after the hold", release_errors, release_count));
 

@@ -39,15 +39,15 @@ Actrl [cmp_d en_d rst_n_d clk_d]
 +     [dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d
 +      sample_d cal_d comp_clk_d
 +      code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+      valid_d cal_busy_d cal_overflow_d] ctrl_cosim
++      valid_d cal_busy_d cal_overflow_d pwr_on_d] ctrl_cosim
 Aout  [dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d
 +      sample_d cal_d comp_clk_d
 +      code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+      valid_d cal_busy_d cal_overflow_d]
++      valid_d cal_busy_d cal_overflow_d pwr_on_d]
 +     [dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 +      sample cal comp_clk
 +      code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+      valid cal_busy cal_overflow] ctrl_out
++      valid cal_busy cal_overflow pwr_on] ctrl_out
 
 * ------------------------------------------------------------------------------
 * Analog stand-in: mux, hold, ideal ladder and comparison
