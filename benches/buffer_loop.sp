@@ -17,9 +17,9 @@ vdac   vdac  0  {vmid + 0.01}
 * ------------------------------------------------------------------------------
 * Buffer opened between its output and the feedback input
 * ------------------------------------------------------------------------------
-xbias  ib_sub ib_buf ib_cmp vdda 0 alars_bias
+xbias  ib_sub ib_buf ib_cmp vdda 0 vdda 0 alars_bias
 rsub   vdda   ib_sub 100k
-xbuf   hold fb bufout ib_buf vdda 0 alars_opamp
+xbuf   hold fb bufout ib_buf vdda vdda 0 alars_opamp
 
 * Tian probe: series voltage and shunt current injection at the break
 vprobe bufout fb dc 0 ac 0

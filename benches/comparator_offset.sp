@@ -18,7 +18,7 @@ ALARS comparator offset and its dependence on level
 * ------------------------------------------------------------------------------
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
-xbias isub ibuf ib vdda 0 alars_bias
+xbias isub ibuf ib vdda 0 vdda 0 alars_bias
 visub vdda isub 0   $ op-amp sinks return to vdda
 vibuf vdda ibuf 0
 

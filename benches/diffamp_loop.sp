@@ -27,11 +27,11 @@ rsn    refh  inn {rsrc}
 * ------------------------------------------------------------------------------
 vcal   cal    0 0
 vcalb  calb   0 {vdd}
-xbias  ib_sub ib_buf ib_cmp vdda 0 alars_bias
+xbias  ib_sub ib_buf ib_cmp vdda 0 vdda 0 alars_bias
 rcmp   vdda   ib_cmp 100k
 xmux   inp inn cal calb amp_p amp_n vdda 0 alars_input_mux
 xnet   amp_p amp_n vref np nn vamp 0 alars_subtractor_network
-xamp   np nn ampout ib_sub vdda 0 alars_opamp
+xamp   np nn ampout ib_sub vdda vdda 0 alars_opamp
 
 * Tian probe: series voltage and shunt current injection at the break
 vprobe ampout vamp dc 0 ac 0
@@ -42,7 +42,7 @@ iprobe 0      vamp dc 0 ac 0
 * ------------------------------------------------------------------------------
 vsmp   smp    0 {vdd}
 vsmpb  smpb   0 0
-xsh    vamp vsh smp smpb ib_buf vdda 0 alars_sample_hold
+xsh    vamp vsh smp smpb ib_buf vdda vdda 0 alars_sample_hold
 cw_inp   amp_p 0 20f
 cw_inn   amp_n 0 20f
 cw_vamp  vamp  0 30f

@@ -30,7 +30,7 @@ vcode code 0 dc 0 pwl(0 0 {tclk} 0 {tclk+2n} 512 {2*tclk} 512 {2*tclk+2n} 1023
 * ------------------------------------------------------------------------------
 * Ladder and its comparator load
 * ------------------------------------------------------------------------------
-xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdac vref vccd 0 alars_ladder
+xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vccd vdac vref vccd 0 alars_ladder
 
 * The comparator evaluates in the low half of every clock cycle, as in a bit
 * trial, with its other input at mid-scale behind the buffer's output resistance.
@@ -41,7 +41,7 @@ rck   cks ck {rsrc}
 xup   ck clk clkb vccd vdda 0 alars_level_up
 cwck  clk  0 20f   $ estimated wire load
 cwckb clkb 0 20f   $ estimated wire load
-xbias isub ibuf ib vdda 0 alars_bias
+xbias isub ibuf ib vdda 0 vdda 0 alars_bias
 visub vdda isub 0   $ op-amp sinks return to vdda
 vibuf vdda ibuf 0
 xcmp inp vdac clk clkb out ib vdda 0 alars_comparator

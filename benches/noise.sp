@@ -44,11 +44,11 @@ vtrk   trk    0 {vdd}
 vtrkb  trkb   0 0
 vrst   rst    0 {vdd}
 vrstb  rstb   0 0
-xbiasa ib_sub_a ib_buf_a ib_cmp_a vdda 0 alars_bias
+xbiasa ib_sub_a ib_buf_a ib_cmp_a vdda 0 vdda 0 alars_bias
 xmuxa  inp_a inn_a cal calb amp_p_a amp_n_a vdda 0 alars_input_mux
-xsuba  amp_p_a amp_n_a vref vamp_a ib_sub_a vdda 0 alars_subtractor
-xsha   vamp_a vsh_a trk trkb ib_buf_a vdda 0 alars_sample_hold
-xlada  vccd 0 0 0 0 0 0 0 0 0 vdac_a vref vccd 0 alars_ladder
+xsuba  amp_p_a amp_n_a vref vamp_a ib_sub_a vdda vdda 0 alars_subtractor
+xsha   vamp_a vsh_a trk trkb ib_buf_a vdda vdda 0 alars_sample_hold
+xlada  vccd 0 0 0 0 0 0 0 0 0 vccd vdac_a vref vccd 0 alars_ladder
 xcmpa  vsh_a vdac_a rstb rst cmp_a ib_cmp_a vdda 0 alars_comparator
 cwpa   amp_p_a 0 20f
 cwna   amp_n_a 0 20f
@@ -61,11 +61,11 @@ cwda   vdac_a  0 40f
 * ------------------------------------------------------------------------------
 rspb   sense  inp_b {rsrc}
 rsnb   refh   inn_b {rsrc}
-xbiasb ib_sub_b ib_buf_b ib_cmp_b vdda 0 alars_bias
+xbiasb ib_sub_b ib_buf_b ib_cmp_b vdda 0 vdda 0 alars_bias
 xmuxb  inp_b inn_b cal calb amp_p_b amp_n_b vdda 0 alars_input_mux
-xsubb  amp_p_b amp_n_b vref vamp_b ib_sub_b vdda 0 alars_subtractor
-xshb   vamp_b vsh_b trkb trk ib_buf_b vdda 0 alars_sample_hold
-xladb  vccd 0 0 0 0 0 0 0 0 0 vdac_b vref vccd 0 alars_ladder
+xsubb  amp_p_b amp_n_b vref vamp_b ib_sub_b vdda vdda 0 alars_subtractor
+xshb   vamp_b vsh_b trkb trk ib_buf_b vdda vdda 0 alars_sample_hold
+xladb  vccd 0 0 0 0 0 0 0 0 0 vccd vdac_b vref vccd 0 alars_ladder
 xcmpb  vsh_b vdac_b rstb rst cmp_b ib_cmp_b vdda 0 alars_comparator
 cwpb   amp_p_b 0 20f
 cwnb   amp_n_b 0 20f
@@ -104,7 +104,7 @@ rdinp  dinps  inp_d 2k
 vdinn  dinns  0 {vmid}
 rdinn  dinns  inn_d 40k
 xcdacd inn_d  0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17.6
-xbiasd isub_d ibuf_d ib_cmp_d vdda 0 alars_bias
+xbiasd isub_d ibuf_d ib_cmp_d vdda 0 vdda 0 alars_bias
 vbsd   vdda   isub_d 0
 vbbd   vdda   ibuf_d 0
 xcmpd  inp_d inn_d clk_d clkb_d cmp_d ib_cmp_d vdda 0 alars_comparator

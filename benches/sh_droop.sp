@@ -44,9 +44,9 @@ cwckb  clkb 0 20f
 * ------------------------------------------------------------------------------
 * Each comparator's other input sits on a ladder-like source at its own level,
 * so that it decides near balance.
-xbias  ib_sub ib_buf ib_cmp vdda 0 alars_bias
-xsh_lo in_lo out_lo smp smpb ib_sub vdda 0 alars_sample_hold
-xsh_hi in_hi out_hi smp smpb ib_buf vdda 0 alars_sample_hold
+xbias  ib_sub ib_buf ib_cmp vdda 0 vdda 0 alars_bias
+xsh_lo in_lo out_lo smp smpb ib_sub vdda vdda 0 alars_sample_hold
+xsh_hi in_hi out_hi smp smpb ib_buf vdda vdda 0 alars_sample_hold
 cw_lo  out_lo 0 40f
 cw_hi  out_hi 0 40f
 vdlo   dlo_s 0 {vlow}
@@ -54,7 +54,7 @@ rdlo   dlo_s dac_lo 40k
 vdhi   dhi_s 0 {vhigh}
 rdhi   dhi_s dac_hi 40k
 xcmplo out_lo dac_lo clk clkb cmplo ib_cmp vdda 0 alars_comparator
-xbias2 isub2 ibuf2 ib_cmp2 vdda 0 alars_bias
+xbias2 isub2 ibuf2 ib_cmp2 vdda 0 vdda 0 alars_bias
 visub2 vdda isub2 0   $ unused sinks return to vdda
 vibuf2 vdda ibuf2 0
 xcmphi out_hi dac_hi clk clkb cmphi ib_cmp2 vdda 0 alars_comparator

@@ -45,7 +45,7 @@ rsn    refh  inn {rsrc}
 vcal   cal   0 0
 vcalb  calb  0 {vdd}
 xmux   inp inn cal calb amp_p amp_n vdda 0 alars_input_mux
-xsub   amp_p amp_n vref vamp ib_sub vdda 0 alars_subtractor
+xsub   amp_p amp_n vref vamp ib_sub vdda vdda 0 alars_subtractor
 cw_inp   amp_p 0 20f
 cw_inn   amp_n 0 20f
 cw_vamp  vamp  0 30f
@@ -65,8 +65,8 @@ cw_smpb  smpb 0 20f
 * ------------------------------------------------------------------------------
 vclk   clk   0 0
 vclkb  clkb  0 {vdd}
-xbias  ib_sub ib_buf ib_cmp vdda 0 alars_bias
-xsh    vamp vsh smp smpb ib_buf vdda 0 alars_sample_hold
+xbias  ib_sub ib_buf ib_cmp vdda 0 vdda 0 alars_bias
+xsh    vamp vsh smp smpb ib_buf vdda vdda 0 alars_sample_hold
 xcmp   vsh vdac clk clkb cmp ib_cmp vdda 0 alars_comparator
 cw_vsh   vsh   0 40f
 

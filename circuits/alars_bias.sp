@@ -1,7 +1,7 @@
 * ==============================================================================
 * alars_bias.sp    constant-gm bias with start-up, three sinks
 * ==============================================================================
-.subckt alars_bias ib_sub ib_buf ib_cmp vdda vss
+.subckt alars_bias ib_sub ib_buf ib_cmp pwr_h pwr_hb vdda vss
 
 * ------------------------------------------------------------------------------
 * Beta multiplier, 1 uA per branch
@@ -20,7 +20,8 @@ xp4  pb  pb  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6
 * ------------------------------------------------------------------------------
 * st rests high while nb is low, and xs3 then pulls current from pb into nb.
 * Once the loop runs, xs2 holds st near ground and xs3 is off.
-xs1a st  vss s1   vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ weak pull-up, four in series for 0.4 uA
+xs1e st  pwr_hb s0 vdda sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cuts the pull-up in power-down, small beside the chain
+xs1a s0  vss s1   vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ weak pull-up, four in series for 0.4 uA
 xs1b s1  vss s2   vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
 xs1c s2  vss s3   vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
 xs1d s3  vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.5 ps=1.5
@@ -33,4 +34,14 @@ xs3  pb  st  nb   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=1  ad=0.3  as=0.3  
 xo1  ib_sub nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ two units
 xo2  ib_buf nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xo3  ib_cmp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+* nb at vss and pb at vdda turn every mirror and sink off. st is grounded too,
+* since xs3 would otherwise join the two forced nodes, and xs1e cuts the
+* pull-up so that grounding st costs nothing.
+xpdn nb  pwr_hb vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds nb against leakage only
+xpds st  pwr_hb vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdp pb  pwr_h  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends alars_bias

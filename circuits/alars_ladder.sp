@@ -8,7 +8,7 @@
 * binary whatever the code (ladder_dc at ss_cold: MSB step error +0.012 LSB and INL
 * 0.035 LSB, against -0.048 and 0.120 with switches halved from the MSB down).
 
-.subckt alars_ladder d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdac vref vccd vss
+.subckt alars_ladder d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dh vdac vref vccd vss
 
 * ------------------------------------------------------------------------------
 * Series units
@@ -75,6 +75,8 @@ xip1 b1 d1 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xin1 b1 d1 vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xip0 b0 d0 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin0 b0 d0 vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xiph bh dh vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ half-LSB leg, off in power-down
+xinh bh dh vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Leg switches
@@ -102,8 +104,8 @@ xsp1  l1  b1   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.8
 xsn1  l1  b1   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
 xsp0  l0  b0   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74
 xsn0  l0  b0   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xsph  lh  vss  vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74   $ half-LSB leg, always at vref
-xsnh  lh  vss  vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58   $ always off
+xsph  lh  bh   vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74   $ half-LSB leg, at vref while dh is high
+xsnh  lh  bh   vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
 xspt  lt  vccd vref vref sky130_fd_pr__pfet_01v8_lvt  w=144 l=0.35 nf=4  ad=20.88 as=31.32 pd=145.16 ps=217.74   $ always off
 xsnt  lt  vccd vss  vss  sky130_fd_pr__nfet_01v8      w=16  l=0.15 nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58   $ termination to ground
 

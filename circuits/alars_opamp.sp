@@ -1,7 +1,7 @@
 * ==============================================================================
 * alars_opamp.sp    two-stage Miller op-amp, PMOS input
 * ==============================================================================
-.subckt alars_opamp inp inn out ibias vdda vss
+.subckt alars_opamp inp inn out ibias pwr_h vdda vss
 
 * ------------------------------------------------------------------------------
 * Bias, mirror gates behind a low-pass filter
@@ -16,6 +16,7 @@ xpbn nbn   pq    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2  ad=1.2  as=1.
 xpbc vcn   pq    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2   l=2  ad=0.6  as=0.6  pd=4.6  ps=4.6   $ 1 uA into the cascode diode
 xnbn nbn   nbn   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=11.4 l=12 ad=3.3 as=3.3  pd=23.4 ps=23.4  $ two sevenths of a sink
 xnbc vcn   vcn   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8  ad=0.46 as=0.46 pd=3.8  ps=3.8   $ folding nodes 0.16 to 0.35 V, sinks saturated at every corner
+xpd  pq    pwr_h vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1   l=1  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror gates to vdda in power-down, long for low leakage into xrq
 
 * ------------------------------------------------------------------------------
 * Input pair, folded cascode

@@ -3,7 +3,7 @@
 * ==============================================================================
 .include alars_opamp.sp
 
-.subckt alars_sample_hold in out sample sampleb ibias vdda vss
+.subckt alars_sample_hold in out sample sampleb ibias pwr_h vdda vss
 
 * ------------------------------------------------------------------------------
 * Track switch, dummy and series resistor
@@ -27,7 +27,7 @@ xrh  mid  hold    vss  sky130_fd_pr__res_high_po_0p35 l=247.6                   
 * Hold capacitor and buffer
 * ------------------------------------------------------------------------------
 xch  hold vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                          $ 2 pF, kT/C 0.04 LSB rms
-xbuf hold bufout bufout ibias vdda vss alars_opamp
+xbuf hold bufout bufout ibias pwr_h vdda vss alars_opamp
 xflt bufout out vss alars_sample_hold_filter                                                    $ limits the noise bandwidth at out
 .ends alars_sample_hold
 

@@ -3,9 +3,9 @@
 * ==============================================================================
 .include alars_opamp.sp
 
-.subckt alars_subtractor inp inn vref out ibias vdda vss
+.subckt alars_subtractor inp inn vref out ibias pwr_h vdda vss
 xnet   inp inn vref np nn out vss alars_subtractor_network
-xamp   np nn out ibias vdda vss alars_opamp
+xamp   np nn out ibias pwr_h vdda vss alars_opamp
 .ends alars_subtractor
 
 * The network is a subcircuit of its own so that the loop bench can open the

@@ -30,10 +30,10 @@ vcal   cal    0 0
 vcalb  calb   0 {vdd}
 vsmp   smp    0 {vdd}
 vsmpb  smpb   0 0
-xbias  ib_sub ib_buf ib_cmp vdda 0 alars_bias
+xbias  ib_sub ib_buf ib_cmp vdda 0 vdda 0 alars_bias
 xmux   inp inn cal calb amp_p amp_n vdda 0 alars_input_mux
-xsub   amp_p amp_n vref vamp ib_sub vdda 0 alars_subtractor
-xsh    vamp vsh smp smpb ib_buf vdda 0 alars_sample_hold
+xsub   amp_p amp_n vref vamp ib_sub vdda vdda 0 alars_subtractor
+xsh    vamp vsh smp smpb ib_buf vdda vdda 0 alars_sample_hold
 
 * comparator in reset, its other input on the ladder at mid-scale
 vclk   clk    0 0

@@ -17,7 +17,7 @@ rref  vrefs vref 2
 * ------------------------------------------------------------------------------
 vcode code 0 dc 0
 .include $ROOT/benches/ladder_code.sp
-xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdac vref vccd 0 alars_ladder
+xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vccd vdac vref vccd 0 alars_ladder
 
 * The comparator's gate is the ladder's only load and draws no DC current, so it
 * is left out. That took a third off the sweep's CPU time, and the levels moved
