@@ -223,10 +223,10 @@ L_DROP = (4.0, SWITCH_Y - 1.5)     # where the leg node leaves a slice on met3
 
 
 def ladder_slice(layout, kind):
-    """Switch pair of one leg, and its bit inverter for a switched bit.
+    """Switch pair of one leg, and its bit inverter for a switched leg.
 
-    kind is "bit", "half" (both gates on vss, so the leg sits on vref) or
-    "term" (both gates on vccd, so the leg sits on ground).
+    kind is "bit" (the ten bits and the half-LSB leg) or "term" (both gates on
+    vccd, so the leg sits on ground).
     """
     sheet = Sheet(layout, "ladder_slice_" + kind)
     swn = Device(sheet, "ladder_swn", NMOS_X, SWITCH_Y)
@@ -259,9 +259,8 @@ def ladder_slice(layout, kind):
     if kind == "bit":
         bit_inverter(sheet, gx, top)
     else:
-        rail = RAIL_VSS_HIGH if kind == "half" else RAIL_VCCD
-        sheet.vwire("met3", gx, top - 0.2, sum(rail) / 2, 0.4)
-        sheet.stack(gx, sum(rail) / 2, "met3", "met4")
+        sheet.vwire("met3", gx, top - 0.2, sum(RAIL_VCCD) / 2, 0.4)
+        sheet.stack(gx, sum(RAIL_VCCD) / 2, "met3", "met4")
     return sheet.cell
 
 
@@ -343,9 +342,9 @@ def ladder(layout):
     # Switch slices over the channel, MSB on the left
     slice_x0 = (width - SLICE_WIDTH * len(legs)) / 2
     slice_y0 = track["l" + legs[0]] + 2.5
-    cells = {kind: ladder_slice(layout, kind) for kind in ("bit", "half", "term")}
+    cells = {kind: ladder_slice(layout, kind) for kind in ("bit", "term")}
     for index, leg in enumerate(legs):
-        kind = "half" if leg == "h" else "term" if leg == "t" else "bit"
+        kind = "term" if leg == "t" else "bit"
         x0 = slice_x0 + SLICE_WIDTH * index
         sheet.place(cells[kind], db.DTrans(x0, slice_y0))
         drop_x = x0 + L_DROP[0]
