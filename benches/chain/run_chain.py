@@ -4,9 +4,10 @@
 # ==============================================================================
 """Chain mismatch bench: the whole chain with the sample's mismatch draw.
 
-One run from power-up calibrates once and converts 192, 512 and 832 in turn.
-signoff runs the command once for each sample and corner, and its header
-carries the sample's seed.
+Reset is released with en low, so the analog sits in power-down before en rises.
+Each run then wakes, calibrates once and converts 192, 512 and 832 in turn, and
+the standby currents are read in the last cycles before en. signoff runs the
+command once for each sample and corner, and its header carries the sample's seed.
 """
 
 import pathlib
@@ -24,17 +25,27 @@ import run_converter  # noqa: E402
 SETTINGS = [192, 512, 832]
 TCLK = run_converter.TCLK
 
-# Clock edges fall at (n + 1/2) periods and the first valid code at 76.5, so the
-# holds of the three measured conversions open at 66.5, 78.5 and 90.5 periods.
-# The bridge steps a cycle after a hold opens, which leaves the subtractor nine
-# cycles and the track two to settle before the next hold.
-HOLD_PERIODS = [66.5, 78.5, 90.5]
-STEP_PERIODS = [67.5, 79.5]
+# en rises EN_CYCLES after the release of reset. In power-down the slowest node
+# that holds a level is the subtractor output, left to its feedback resistors
+# and the hold capacitor (about 4 us), and the supplies end their ramp 5 us
+# before the release, so 8 cycles (33 us) settle it. The buffer output vsh
+# floats on leakage with both its devices off and still drifts then; the bench
+# prints each node's drift over the last cycle before en.
+EN_CYCLES = 8
+STANDBY_CYCLES = 2
+
+# Clock edges fall at (n + 1/2) periods, the release at 3.6 and the first valid
+# code 75 edges after en, at 78.5 + EN_CYCLES, so the holds of the three measured
+# conversions open at 68.5, 80.5 and 92.5 periods past EN_CYCLES. The bridge steps
+# a cycle after a hold opens, which leaves the subtractor nine cycles and the
+# track two to settle before the next hold.
+STEP_PERIODS = [69.5 + EN_CYCLES, 81.5 + EN_CYCLES]
 STEP_EDGE = 200e-9
 SETTLE_CYCLES = 8
 
-# Release to the end of the run: the third valid code comes at 97
-CHAIN_CYCLES = 98
+# en to the end of the run: the third valid code comes at 99
+CHAIN_CYCLES = 100
+DRIFT_NODES = {"vamp": "xtop.vamp", "hold": "xtop.xsh.hold", "vsh": "xtop.vsh", "vdac": "xtop.vdac"}
 
 
 # ------------------------------------------------------------------------------
@@ -64,6 +75,43 @@ def check_steps(conversions, label):
 
 
 # ------------------------------------------------------------------------------
+# Standby
+# ------------------------------------------------------------------------------
+def standby_lines():
+    """Supply and reference currents over the last cycles before en, and node drift.
+
+    vref's current is the source's less what the bench bridge's inn arm takes.
+    Each drift is the change of a node over the last cycle before en.
+    """
+    rtop_n = 2 * run_converter.PARAMS["rsrc"]
+    lines = [
+        f"let t_from = t_en - {STANDBY_CYCLES * TCLK:.6e}",
+        "let t_to = t_en - 100n",
+        "meas tran standby_i_vdda avg i(vdda) from=$&t_from to=$&t_to",
+        "meas tran standby_i_vccd avg i(vccd) from=$&t_from to=$&t_to",
+        f"let i_vref_macro = -i(vref) - (v(vref) - v(inn)) / {rtop_n:.6f}",
+        "meas tran standby_i_vref avg i_vref_macro from=$&t_from to=$&t_to",
+        f"let t_early = t_to - {TCLK:.6e}",
+    ]
+    for name, node in DRIFT_NODES.items():
+        lines.append(f"meas tran drift_{name}_a find v({node}) at=$&t_early")
+        lines.append(f"meas tran drift_{name}_b find v({node}) at=$&t_to")
+    return "\n".join(lines)
+
+
+def standby(values, label):
+    """Standby currents in uA and each node's drift in LSB."""
+    # supply sources sink their current, so their branch currents read negative
+    currents = {name: -run_converter.measured(values, f"standby_i_{name}", label) * 1e6 for name in ("vdda", "vccd")}
+    currents["vref"] = run_converter.measured(values, "standby_i_vref", label) * 1e6
+    lsb = run_converter.PARAMS["vref_nom"] / 1024
+    drift = {name: abs(run_converter.measured(values, f"drift_{name}_b", label)
+                       - run_converter.measured(values, f"drift_{name}_a", label)) / lsb
+             for name in DRIFT_NODES}
+    return currents, drift
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 def main():
@@ -75,7 +123,8 @@ def main():
     calibrations = run_converter.CALIBRATIONS
     values = run_converter.run_chain(work / "chain", label, header, cells, parents, vccd,
                                      stepped_bridge_lines(SETTINGS), CHAIN_CYCLES,
-                                     calibrations + len(SETTINGS), len(SETTINGS))
+                                     calibrations + len(SETTINGS), len(SETTINGS),
+                                     standby_lines(), ["vref#branch", "inn", "xtop.vamp", "xtop.xsh.hold"], EN_CYCLES)
     result = run_converter.judge_chain(values, label, calibrations + len(SETTINGS), len(SETTINGS))
     conversions = result["conversions"]
     check_steps(conversions, label)
@@ -105,6 +154,16 @@ def main():
     print(f"analog_error_lsb = {float(max(abs(error) for error in analog_errors)):.4f}")
     print(f"analog_linearity_lsb = {float(max(abs(error) for error in linearity_errors)):.4f}")
     print(f"first_valid_cycles = {result['first_valid_cycles']}")
+
+    # Power-down before en
+    currents, drift = standby(values, label)
+    print(f"# standby over the {STANDBY_CYCLES} cycles before en, controller in d_cosim and not counted")
+    print(f"standby_vdda_ua = {currents['vdda']:.4f}")
+    print(f"standby_vccd_ua = {currents['vccd']:.4f}")
+    print(f"standby_ua = {currents['vdda'] + currents['vccd']:.4f}")
+    print(f"standby_vref_ua = {currents['vref']:.4f}")
+    for name, value in drift.items():
+        print(f"standby_drift_{name}_lsb = {value:.4f}")
     print(f"time_points = {result['points']}")
     print(f"run_cpu_seconds = {result['seconds']:.1f}")
 

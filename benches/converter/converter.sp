@@ -12,7 +12,8 @@ ALARS converter chain from power-up
 
 .param tramp      = 10u
 .param trelease   = {3*tramp/2}
-.param tstop      = {trelease + @CYCLES@*tclk}
+.param tenable    = {trelease + @EN_CYCLES@*tclk}
+.param tstop      = {tenable + @CYCLES@*tclk}
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -41,7 +42,7 @@ cclk     clk_a   0 20f
 vrst     rst_src 0 pwl(0 0 {trelease} 0 {trelease + tedge} {vccd})
 rrst     rst_src rst_a 50
 crst     rst_a   0 20f
-ven      en_src  0 pwl(0 0 {trelease} 0 {trelease + tedge} {vccd})
+ven      en_src  0 pwl(0 0 {tenable} 0 {tenable + tedge} {vccd})
 ren      en_src  en_a 50
 cen      en_a    0 20f
 
@@ -55,7 +56,7 @@ cen      en_a    0 20f
 * ------------------------------------------------------------------------------
 xtop vdda vccd vss vref inp inn
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ sample cal comp_clk cmp alars_top
++ sample cal comp_clk pwr_on cmp alars_top
 
 .options method=gear
 .tran 20n {tstop} 0 200n

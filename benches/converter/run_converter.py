@@ -39,7 +39,7 @@ TEMPLATE = HERE / "converter.sp"
 # Controller outputs in the wrapper's order (element 0 is the vector's MSB)
 DAC = [f"dac{bit}" for bit in range(9, -1, -1)]
 CODE = [f"code{bit}" for bit in range(9, -1, -1)]
-OUTPUTS = DAC + ["sample", "cal", "comp_clk"] + CODE + ["valid", "cal_busy", "overflow"]
+OUTPUTS = DAC + ["sample", "cal", "comp_clk"] + CODE + ["valid", "cal_busy", "overflow", "pwr_on"]
 
 
 # ------------------------------------------------------------------------------
@@ -136,8 +136,9 @@ def measure_lines(vccd, conversions, strobes):
     return "\n".join(lines)
 
 
-def run_chain(folder, label, header, cells, parents, vccd, bridge, cycles, conversions, strobes, extra="", saves=()):
-    """Writes the template with its fields filled and runs it."""
+def run_chain(folder, label, header, cells, parents, vccd, bridge, cycles, conversions, strobes, extra="", saves=(),
+              en_cycles=0):
+    """Writes the template with its fields filled and runs it; en rises en_cycles after reset."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = TEMPLATE.read_text()
     for key, value in {
@@ -147,6 +148,7 @@ def run_chain(folder, label, header, cells, parents, vccd, bridge, cycles, conve
         "@VCCD_HALF@": f"{vccd / 2:.4f}",
         "@BRIDGE@": bridge,
         "@CYCLES@": str(cycles),
+        "@EN_CYCLES@": str(en_cycles),
         "@HEADER@": str(header),
         "@CELLS@": str(cells),
         "@PARENTS@": str(parents),
@@ -158,10 +160,10 @@ def run_chain(folder, label, header, cells, parents, vccd, bridge, cycles, conve
     return run_deck(folder, label)
 
 
-def run_setting(code, folder, header, cells, parents, vccd, extra="", saves=(), cycles=CONVERTER_CYCLES):
+def run_setting(code, folder, header, cells, parents, vccd, extra="", saves=(), cycles=CONVERTER_CYCLES, en_cycles=0):
     """One bridge setting from power-up to its first valid code."""
     return run_chain(folder, f"setting {code}", header, cells, parents, vccd, divider_lines(code),
-                     cycles, CALIBRATIONS + 1, 1, extra, saves)
+                     cycles, CALIBRATIONS + 1, 1, extra, saves, en_cycles)
 
 
 # ------------------------------------------------------------------------------
