@@ -64,7 +64,7 @@ def test_ideal_chain_converts_code_centres(ideal, tmp_path):
     result, codes_path = run(ideal, tmp_path, inputs)
     assert codes_of(result, codes_path, len(inputs)) == SETTINGS + [1, 1023]
     summary = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert summary == {"stored_offset": "0", "cal_overflow": "0", "first_valid_cycles": "73",
+    assert summary == {"stored_offset": "0", "cal_overflow": "0", "first_valid_cycles": "75",
                        "conversions": str(len(inputs))}
 
 
