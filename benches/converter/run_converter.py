@@ -71,7 +71,7 @@ TCLK = 1 / PARAMS["fclk"]
 # ------------------------------------------------------------------------------
 # One run
 # ------------------------------------------------------------------------------
-# Release to the end of a converter run; the first valid code comes at 73
+# Release to the end of a converter run; the first valid code comes at 75
 CONVERTER_CYCLES = 76
 CONVERSION_CYCLES = 12
 CALIBRATIONS = 4
