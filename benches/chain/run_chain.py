@@ -158,10 +158,10 @@ def main():
     # Power-down before en
     currents, drift = standby(values, label)
     print(f"# standby over the {STANDBY_CYCLES} cycles before en, controller in d_cosim and not counted")
-    print(f"standby_vdda_ua = {currents['vdda']:.4f}")
-    print(f"standby_vccd_ua = {currents['vccd']:.4f}")
-    print(f"standby_ua = {currents['vdda'] + currents['vccd']:.4f}")
-    print(f"standby_vref_ua = {currents['vref']:.4f}")
+    print(f"standby_vdda_ua = {currents['vdda']:.5g}")
+    print(f"standby_vccd_ua = {currents['vccd']:.5g}")
+    print(f"standby_ua = {currents['vdda'] + currents['vccd']:.5g}")
+    print(f"standby_vref_ua = {currents['vref']:.5g}")
     for name, value in drift.items():
         print(f"standby_drift_{name}_lsb = {value:.4f}")
     print(f"time_points = {result['points']}")
