@@ -8,16 +8,20 @@ ALARS comparator offset and its dependence on level
 .include $ROOT/circuits/alars_comparator.sp
 .include $ROOT/circuits/alars_level_up.sp
 .include $ROOT/circuits/alars_level_down.sp
+.include $ROOT/circuits/alars_sample_hold.sp
+.include $ROOT/circuits/alars_ladder.sp
 
 * The thresholds must resolve 0.02 LSB (23 uV), far below the default
 * tolerances, so they are tightened here.
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supplies, reference and bias
 * ------------------------------------------------------------------------------
-vdda vdda 0 {vdd}
-vccd vccd 0 {vccd}
+vdda  vdda  0 {vdd}
+vccd  vccd  0 {vccd}
+vrefs vrefs 0 {vref_nom}
+rref  vrefs vref 2
 xbias isub ibuf ib vdda 0 alars_bias
 visub vdda isub 0   $ op-amp sinks return to vdda
 vibuf vdda ibuf 0
@@ -35,10 +39,10 @@ cwckb clkb 0 20f   $ estimated wire load
 * ------------------------------------------------------------------------------
 * Search
 * ------------------------------------------------------------------------------
-* The trial difference inp - inn is held on node x and moved in a window early
-* in each reset half, against the decision held from the cycle before, by a
-* step that halves every cycle. A cycle whose step is zero conditions the
-* comparator at a new level. Cycle schedule:
+* The trial's offset of inp from the ladder's ideal level is held on node x and
+* moved in a window early in each reset half, against the decision held from
+* the cycle before, by a step that halves every cycle. A cycle whose step is
+* zero conditions the comparator at a new level. Cycle schedule:
 *   0 to 7   coarse search at 0.600 V over plus or minus 96 LSB
 *   8 to 15  fine search at 0.600 V over plus or minus 4 LSB
 *   17 to 19 steps of -10, +11 and -2 LSB for the decision times
@@ -57,22 +61,32 @@ bsign sign 0 v = (v(cyc) > 17 && v(cyc) < 20) ? 1 : (v(dec) > {vccd/2} ? -1 : 1)
 bx   0 x i = v(win)*v(sign)*v(step)/{tw}
 cx   x 0 1
 rx   x 0 1e12
-vcm cm 0 pwl(0 0.6 {20*tclk} 0.6 {20*tclk + 10n} 0.225 {29*tclk} 0.225 {29*tclk + 10n} 0.975)
 
 * ------------------------------------------------------------------------------
-* Inputs
+* Ladder at the trial's register
 * ------------------------------------------------------------------------------
-* inp comes from the hold buffer, inn from the ladder (R and its 0.3 pF)
-binp inps 0 v = v(cm) + v(x)/2
-rinp inps inp 2k
-binn inns 0 v = v(cm) - v(x)/2
-rinn inns inn 40k
-xcdac inn 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17.6
+* Registers 512, 192 and 832 put the ladder at 512.5, 192.5 and 832.5 LSB, next
+* to the three levels 0.6, 0.225 and 0.975 V. The register steps early in the
+* reset half of cycles 20 and 29, as the controller sets it on a clock edge.
+vcode code 0 pwl(0 512 {20*tclk} 512 {20*tclk + 2n} 192 {29*tclk} 192 {29*tclk + 2n} 832)
+.include $ROOT/benches/ladder_code.sp
+xlad  d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdac vref vccd 0 alars_ladder
+cwdac vdac 0 40f   $ estimated wire load, ladder to comparator
+
+* ------------------------------------------------------------------------------
+* Held level
+* ------------------------------------------------------------------------------
+* inp comes from the hold buffer's output through the hold's own output filter.
+* Only inp moves in the search.
+bbuf  bufs 0 v = {lsb}*(v(code) + 0.5) + v(x)
+rbuf  bufs bufout 100   $ closed-loop output of the hold buffer, an estimate
+xflt  bufout vsh 0 alars_sample_hold_filter
+cwsh  vsh 0 40f    $ estimated wire load, buffer to comparator
 
 * ------------------------------------------------------------------------------
 * Comparator and its load
 * ------------------------------------------------------------------------------
-xdut inp inn clk clkb out ib vdda 0 alars_comparator
+xdut vsh vdac clk clkb out ib vdda 0 alars_comparator
 xdn  out dec vccd 0 alars_level_down
 cdec dec 0 3f   $ estimated standard-cell input
 
@@ -89,9 +103,20 @@ let trise = 18.5*tclkc
 let tfall = 19.5*tclkc
 let half  = vddc/2
 tran 50n $&tstop
-meas tran thr06 find v(x) at=$&t06
-meas tran thrlo find v(x) at=$&tlo
-meas tran thrhi find v(x) at=$&thi
+
+* Each threshold is the search's last trial against the ladder's own level,
+* read in a reset half at that register, when vdac has settled from the kick.
+* The register has already moved on at tlo, so its level is read a cycle early.
+let tlo_dac = tlo - tclkc
+meas tran x06 find v(x) at=$&t06
+meas tran xlo find v(x) at=$&tlo
+meas tran xhi find v(x) at=$&thi
+meas tran vdac06 find v(vdac) at=$&t06
+meas tran vdaclo find v(vdac) at=$&tlo_dac
+meas tran vdachi find v(vdac) at=$&thi
+let thr06 = x06 + 512.5*lsbc - vdac06
+let thrlo = xlo + 192.5*lsbc - vdaclo
+let thrhi = xhi + 832.5*lsbc - vdachi
 meas tran delay_rise trig v(clk) val=$&half rise=1 from=$&trise targ v(out) val=$&half rise=1 from=$&trise
 meas tran delay_fall trig v(clk) val=$&half rise=1 from=$&tfall targ v(out) val=$&half fall=1 from=$&tfall
 let offset_lsb     = thr06/lsbc
@@ -103,6 +128,9 @@ let decision_ns    = 1e9*delay_rise
 if delay_fall > delay_rise
   let decision_ns = 1e9*delay_fall
 end
+echo "thr06 = $&thr06"
+echo "thrlo = $&thrlo"
+echo "thrhi = $&thrhi"
 echo "offset_lsb = $&offset_lsb"
 echo "offset_lo_lsb = $&offset_lo_lsb"
 echo "offset_hi_lsb = $&offset_hi_lsb"

@@ -8,6 +8,7 @@ ALARS ladder DC levels and settling
 .include $ROOT/circuits/alars_comparator.sp
 .include $ROOT/circuits/alars_level_up.sp
 .include $ROOT/circuits/alars_bias.sp
+.include $ROOT/circuits/alars_sample_hold.sp
 
 
 * ------------------------------------------------------------------------------
@@ -33,9 +34,12 @@ vcode code 0 dc 0 pwl(0 0 {tclk} 0 {tclk+2n} 512 {2*tclk} 512 {2*tclk+2n} 1023
 xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdac vref vccd 0 alars_ladder
 
 * The comparator evaluates in the low half of every clock cycle, as in a bit
-* trial, with its other input at mid-scale behind the buffer's output resistance.
-vinp  inps 0 {vmid}
-rinp  inps inp 2k
+* trial, with its other input at mid-scale behind the hold's output filter.
+vbuf  bufs 0 {vmid}
+rbuf  bufs bufout 100   $ closed-loop output of the hold buffer, an estimate
+xflt  bufout vsh 0 alars_sample_hold_filter
+cwsh  vsh  0 40f   $ estimated wire load, buffer to comparator
+cwdac vdac 0 40f   $ estimated wire load, ladder to comparator
 vck   cks 0 pulse(0 {vccd} {tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 rck   cks ck {rsrc}
 xup   ck clk clkb vccd vdda 0 alars_level_up
@@ -44,7 +48,7 @@ cwckb clkb 0 20f   $ estimated wire load
 xbias isub ibuf ib vdda 0 alars_bias
 visub vdda isub 0   $ op-amp sinks return to vdda
 vibuf vdda ibuf 0
-xcmp inp vdac clk clkb out ib vdda 0 alars_comparator
+xcmp vsh vdac clk clkb out ib vdda 0 alars_comparator
 
 * ------------------------------------------------------------------------------
 * Analyses

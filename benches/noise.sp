@@ -77,33 +77,45 @@ cwdb   vdac_b  0 40f
 * Comparator C: replica of the input pair, biased as at its decision
 * ------------------------------------------------------------------------------
 * The drawn comparator is simulated extracted, where its devices have no fixed
-* names, so the pair's share is taken from a replica of the schematic's pair at
-* the tail current of an evaluation. Its drains sit near ground, as p and q do
-* at the start of a decision.
-vcin   cins   0 dc {vmid} ac 1
-rcinp  cins   inp_c 2k
-vcinn  cinns  0 {vmid}
-rcinn  cinns  inn_c 40k
-xcdacc inn_c  0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17.6
-itailc vdda   s_c 2.4u
-xpc1   p_c    inp_c s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpc2   q_c    inn_c s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* names, so the pair's share is taken from a replica of the schematic's pair.
+* Its tail comes from alars_bias through copies of the comparator's mirror,
+* switch (on, as in an evaluation) and tail devices. The drains sit near
+* ground, as p and q do at the start of a decision. vcin sits in series with
+* the gate of xpc1, so the share is referred to the pair's own input.
+vcbufs cbufs  0 {(512.5)*lsb}
+rcbuf  cbufs  cbuf 100
+xcflt  cbuf   vsh_c 0 alars_sample_hold_filter
+cwsc   vsh_c  0 40f
+vcin   inp_c  vsh_c dc 0 ac 1
+xladc  vccd 0 0 0 0 0 0 0 0 0 vdac_c vref vccd 0 alars_ladder
+cwdc   vdac_c 0 40f
+xbiasc isub_c ibuf_c ib_cmp_c vdda 0 alars_bias
+vbsc   vdda   isub_c 0
+vbbc   vdda   ibuf_c 0
+xmbc   ib_cmp_c ib_cmp_c vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmswc  nt_c   0        vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmtc   tail_c ib_cmp_c nt_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2   ad=1.39 as=1.39 pd=10.18 ps=10.18
+vtailc tail_c s_c 0
+xpc1   p_c    inp_c  s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpc2   q_c    vdac_c s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 rpc    p_c    0 20k
 rqc    q_c    0 20k
 
 * ------------------------------------------------------------------------------
 * Comparator D: one evaluation, for the pair's integration time
 * ------------------------------------------------------------------------------
+* Driven as in the chain, with inp 1 LSB above the ladder's level
 vckd   ckds   0 pulse(0 {vccd} 100n {tedge} {tedge} 1u 2u)
 rckd   ckds   ckd {rsrc}
 xupd   ckd clk_d clkb_d vccd vdda 0 alars_level_up
 cwkd   clk_d  0 20f
 cwkbd  clkb_d 0 20f
-vdinp  dinps  0 {vmid + lsb}
-rdinp  dinps  inp_d 2k
-vdinn  dinns  0 {vmid}
-rdinn  dinns  inn_d 40k
-xcdacd inn_d  0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17.6
+vdbufs dbufs  0 {(513.5)*lsb}
+rdbuf  dbufs  dbuf 100
+xdflt  dbuf   inp_d 0 alars_sample_hold_filter
+cwsd   inp_d  0 40f
+xladd  vccd 0 0 0 0 0 0 0 0 0 inn_d vref vccd 0 alars_ladder
+cwdd   inn_d  0 40f
 xbiasd isub_d ibuf_d ib_cmp_d vdda 0 alars_bias
 vbsd   vdda   isub_d 0
 vbbd   vdda   ibuf_d 0
@@ -156,8 +168,10 @@ end
 let tint = tend - tstart
 set tint = "$&tint"
 
-* Mux switch resistance from the replica
+* Mux switch resistance and the replica's tail current
 op
+let tail_ua = 1e6*i(vtailc)
+set tail_ua = "$&tail_ua"
 let ronp = (v(muxrs) - v(muxr_p))/10u
 let ronn = (v(muxrs) - v(muxr_n))/10u
 set ronp = "$&ronp"
@@ -198,7 +212,7 @@ let bufv = onoise_total - swn
 set bufv = "$&bufv"
 
 * ------------------------------------------------------------------------------
-* Ladder at vdac with the comparator input and 0.3 pF, chain A
+* Ladder at vdac with the comparator input and 0.6 pF, chain A
 * ------------------------------------------------------------------------------
 noise v(vdac_a) vref dec 20 $&fmin $&fmax 1
 let swn = onoise_total.m.xmuxa.xnp.msky130_fd_pr__nfet_g5v0d10v5
@@ -260,6 +274,7 @@ echo "buffer_lsb = $&buffer_lsb"
 echo "ladder_lsb = $&ladder_lsb"
 echo "comparator_lsb = $&comparator_lsb"
 echo "cmp_tint_ns = $&cmp_tint_ns"
+echo "cmp_tail_ua = $tail_ua"
 
 * A poly resistor that makes no noise, or any share that is not a positive
 * number, leaves total_lsb unprinted, so the row fails.
