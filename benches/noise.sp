@@ -96,8 +96,8 @@ xmbc   ib_cmp_c ib_cmp_c vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   ad=1
 xmswc  nt_c   0        vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xmtc   tail_c ib_cmp_c nt_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2   ad=1.39 as=1.39 pd=10.18 ps=10.18
 vtailc tail_c s_c 0
-xpc1   p_c    inp_c  s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpc2   q_c    vdac_c s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpc1   p_c    inp_c  s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpc2   q_c    vdac_c s_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 rpc    p_c    0 20k
 rqc    q_c    0 20k
 

@@ -41,7 +41,7 @@ xo2  ib_buf nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6
 * copied onto xrv by the follower xn6, gives a current that stays within 5 %
 * over the corners, since the threshold of xn5 falls as the poly's resistance
 * does. A quarter unit of the loop current is added, so the tail carries
-* 2.5, 2.8 and 3.3 uA at ss_cold, tt and ff_hot.
+* 3.2, 3.6 and 4.1 uA at ss_cold, tt and ff_hot.
 *
 * With pb at vdda the pair xn5, xn6 can still settle where xn5 sinks only the
 * leakage of xp5, and xrv then carries about 0.5 uA. xnr, on nb, opens xrv's
@@ -50,6 +50,6 @@ xo3  ib_cmp nb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.3 as=0.3 pd=
 xp5  ng     pb  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ half of xp4 feeds xn5
 xn5  ng     nv  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ unit of xn1, Vgs 0.88 to 1.0 V over the corners
 xn6  ib_cmp ng  nv   vss  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ follower, wide to keep xp5 saturated at 3.0 V
-xrv  nv     nr  vss  sky130_fd_pr__res_high_po_0p35 l=440                                    $ 410 kohm drawn, 2.0 uA from the Vgs of xn5 at tt
+xrv  nv     nr  vss  sky130_fd_pr__res_high_po_0p35 l=330                                    $ 306 kohm drawn, 2.7 uA from the Vgs of xn5
 xnr  nr     nb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ return switch, 40 times xn1 so it drops little
 .ends alars_bias

@@ -7,17 +7,17 @@
 * ------------------------------------------------------------------------------
 * Tail
 * ------------------------------------------------------------------------------
-xmb  ibias ibias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58   $ takes the 2 uA from alars_bias, long for mirror accuracy
+xmb  ibias ibias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58   $ takes 3.1 to 3.7 uA from alars_bias, long for mirror accuracy
 xmsw nt    clkb  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ drop of a few mV at 2 uA
-xmt  s     ibias nt   vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2  ad=1.39 as=1.39 pd=10.18 ps=10.18 $ 1.2 times xmb, 2.4 uA: the decision within 100 ns at ss, -40 C and 3.6 V
+xmt  s     ibias nt   vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2  ad=1.39 as=1.39 pd=10.18 ps=10.18 $ 1.2 times xmb, 3.2 uA at ss_cold: the decision within 80 ns at ss, -40 C and 3.6 V
 
 * ------------------------------------------------------------------------------
 * Input pair and latch
 * ------------------------------------------------------------------------------
 * xm3 and xm4 sit in their own n-wells tied to p and q, so the latch trips
 * before p and q reach s and the pair stays in saturation at low input level.
-xm1  p     inp   s    vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1   ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pair offset sigma 4.2 LSB
-xm2  q     inn   s    vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm1  p     inp   s    vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1   ad=6.96 as=6.96 pd=48.58 ps=48.58 $ pair offset sigma 3.0 LSB, drawn as four units
+xm2  q     inn   s    vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1   ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm3  o1    o2    p    p    sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow, keeps the threshold flat at low input level
 xm4  o2    o1    q    q    sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm5  o1    o2    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,9 +28,10 @@ xm6  o2    o1    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1  l=0.5 ad=0.29 as=0.
 * threshold. Gate capacitance is used because it keeps its value across the
 * corners, while a MIM is 11 % high at ss_cold, where the decision time is set,
 * and 11 % low at ff_hot, where the noise is. The channels stay inverted while
-* p and q integrate.
-xcp  vdda  p     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 12 fF, pair noise 0.2 LSB at ff_hot within the 100 ns decision
-xcq  vdda  q     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+* p and q integrate. They are sized to hold the noise without the wiring's
+* capacitance, which only lengthens the integration.
+xcp  vdda  p     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8  l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 24 fF, drawn as two units, pair noise 0.14 LSB at ff_hot with no wiring
+xcq  vdda  q     vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8  l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Reset to ground
 xr1  p     clkb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the reset half lasts 2 us

@@ -418,12 +418,17 @@ def pair_dummy(x):
 
 
 def comparator_rows():
-    pair = [pair_dummy(-2.5 * PAIR_PITCH),
-            pair_unit(-1.5 * PAIR_PITCH, "inp", "p"),
-            pair_unit(-0.5 * PAIR_PITCH, "inn", "q"),
-            pair_unit(0.5 * PAIR_PITCH, "inn", "q"),
-            pair_unit(1.5 * PAIR_PITCH, "inp", "p"),
-            pair_dummy(2.5 * PAIR_PITCH)]
+    # Input pair ABBAABBA, four units a side, between dummies
+    pair = [pair_dummy(-4.5 * PAIR_PITCH),
+            pair_unit(-3.5 * PAIR_PITCH, "inp", "p"),
+            pair_unit(-2.5 * PAIR_PITCH, "inn", "q"),
+            pair_unit(-1.5 * PAIR_PITCH, "inn", "q"),
+            pair_unit(-0.5 * PAIR_PITCH, "inp", "p"),
+            pair_unit(0.5 * PAIR_PITCH, "inp", "p"),
+            pair_unit(1.5 * PAIR_PITCH, "inn", "q"),
+            pair_unit(2.5 * PAIR_PITCH, "inn", "q"),
+            pair_unit(3.5 * PAIR_PITCH, "inp", "p"),
+            pair_dummy(4.5 * PAIR_PITCH)]
     tail = [("comp_bias", -4.58, False, {"L": ("ibias", "down"), "G": ("ibias", "down"),
                                          "B": ("vdda", "down")}, "RB"),
             ("comp_tail", 0.0, False, {"L": ("s", "up"), "R": ("nt", "down"), "G": ("ibias", "down"),
@@ -431,10 +436,11 @@ def comparator_rows():
             ("comp_switch", 3.83, False, {"L": ("nt", "down"), "G": ("clkb", "down"),
                                           "B": ("vdda", "down")}, "RB")]
     # Integration capacitors at the ends of the tail row, 2 um clear of the
-    # bias mirror's n-well, each with its gate on the p or q track above
-    cap_x = 10.66
-    tail += [("comp_cap", -cap_x, True, {"G": ("p", "up"), "B": ("vdda", "down")}, "LRB"),
-             ("comp_cap", cap_x, False, {"G": ("q", "up"), "B": ("vdda", "down")}, "LRB")]
+    # bias mirror's n-well, each with its gate on the p or q track above; two
+    # units a side, abutted at the pair's pitch
+    for cap_x in (10.66, 10.66 + PAIR_PITCH):
+        tail += [("comp_cap", -cap_x, True, {"G": ("p", "up"), "B": ("vdda", "down")}, "LRB"),
+                 ("comp_cap", cap_x, False, {"G": ("q", "up"), "B": ("vdda", "down")}, "LRB")]
     # Latch halves mirrored about the centre, each with the inverter that it drives
     # on the outside, so that o1 and o2 stay inside one channel
     inverter_x = LATCH_X + 1.54 + 2.5 + 1.54
