@@ -41,7 +41,7 @@ xo2  ib_buf nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.2 as=1.2 pd=8.6
 * copied onto xrv by the follower xn6, gives a current that stays within 5 %
 * over the corners, since the threshold of xn5 falls as the poly's resistance
 * does. A quarter unit of the loop current is added, so the tail carries
-* 3.2, 3.6 and 4.1 uA at ss_cold, tt and ff_hot.
+* 3.3, 3.6 and 4.1 uA at ss_cold, tt and ff_hot.
 *
 * With pb at vdda the pair xn5, xn6 can still settle where xn5 sinks only the
 * leakage of xp5, and xrv then carries about 0.5 uA. xnr, on nb, opens xrv's

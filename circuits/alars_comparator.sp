@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 xmb  ibias ibias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58   $ takes 3.1 to 3.7 uA from alars_bias, long for mirror accuracy
 xmsw nt    clkb  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ drop of a few mV at 2 uA
-xmt  s     ibias nt   vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2  ad=1.39 as=1.39 pd=10.18 ps=10.18 $ 1.2 times xmb, 3.2 uA at ss_cold: the decision within 80 ns at ss, -40 C and 3.6 V
+xmt  s     ibias nt   vdda sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2  ad=1.39 as=1.39 pd=10.18 ps=10.18 $ 1.2 times xmb, 3.3 uA at ss_cold: the decision within 80 ns at ss, -40 C and 3.6 V
 
 * ------------------------------------------------------------------------------
 * Input pair and latch

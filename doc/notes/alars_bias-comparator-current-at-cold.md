@@ -16,7 +16,7 @@ The comparator's sink ib_cmp is now the sum of two currents:
   0.88 V) falls about as fast as the poly's resistance, so this share stays within 4 %.
 
 The branch starts with the loop: with nb at ground xp5 and xo3 are off and xn6 has no
-gate drive. bias_startup reads 0.57, 0.49 and 0.41 us at ss_cold, tt and ff_hot.
+gate drive. bias_startup reads 0.58, 0.49 and 0.43 us at ss_cold, tt and ff_hot.
 
 The first version returned xrv straight to vss. Forced into power-down in a scratch deck
 (nb at vss, pb at vdda), xn5 and xn6 settled where xn5 sinks only the leakage of xp5, and
