@@ -67,6 +67,13 @@ The noise shares from the extracted comparator, in LSB rms, with the replica's t
 | ss_cold | 0.073 | 20.1 | 0.1890 | 3.26 |
 | ff_hot | 0.122 | 15.0 | 0.2830 | 4.12 |
 
+ladder_dc, with the comparator now loaded as in the chain, reads an MSB step error of
+-0.005, +0.012 and -0.047 LSB, INL 0.039, 0.035 and 0.043 LSB and settling of 361, 446 and
+350 ns at tt, ss_cold and ff_hot. The comparator's kick on vdac during an evaluation,
+which no row bounds, grew from 16.0 to 27.8 LSB at tt (24.1 at ss_cold, 30.0 at ff_hot)
+with the larger pair and tail; it has decayed before the next reset half ends, as the
+thresholds above show.
+
 A comparator_offset run with the ladder extracted takes about 90 s of CPU a sample
 (40,500 time points at tt, against 17,900 in the old bench and about 13 s a sample), so
 the 80 runs of the offset and decision rows take about two core-hours.
