@@ -22,7 +22,7 @@ vdda     vdda     0 pwl(0 0 {tramp} {vdd})
 vccd     vccd     0 pwl(0 0 {tramp} {vccd})
 vss      vss      0 0
 vref     vref_src 0 pwl(0 0 {tramp} {vref_nom})
-rref     vref_src vref 2
+rref     vref_src vref 5   $ the highest source impedance that the datasheet allows
 
 * ------------------------------------------------------------------------------
 * Bench bridge, both halves with exactly 500 ohm source resistance

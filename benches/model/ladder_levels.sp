@@ -10,7 +10,7 @@ ALARS ladder levels of every register, for the model
 * ------------------------------------------------------------------------------
 vccd  vccd  0 {vccd}
 vrefs vrefs 0 {vref_nom}
-rref  vrefs vref 2
+rref  vrefs vref 5   $ the highest source impedance that the datasheet allows
 
 * ------------------------------------------------------------------------------
 * Register and ladder
