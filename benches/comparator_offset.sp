@@ -69,7 +69,25 @@ rx   x 0 1e12
 * to the three levels 0.6, 0.225 and 0.975 V. The register steps early in the
 * reset half of cycles 20 and 29, as the controller sets it on a clock edge.
 vcode code 0 pwl(0 512 {20*tclk} 512 {20*tclk + 2n} 192 {29*tclk} 192 {29*tclk + 2n} 832)
-.include $ROOT/benches/ladder_code.sp
+
+* Bits of the three registers (512, 192, 832), each from its own source with a
+* 2 ns edge, so that all bits move together as a register step does
+.param tsa = {20*tclk}
+.param tsb = {29*tclk}
+vb9 s9 0 pwl(0 {vccd} {tsa} {vccd} {tsa + 2n} 0      {tsb} 0      {tsb + 2n} {vccd})
+vb8 s8 0 pwl(0 0      {tsa} 0      {tsa + 2n} 0      {tsb} 0      {tsb + 2n} {vccd})
+vb7 s7 0 pwl(0 0      {tsa} 0      {tsa + 2n} {vccd} {tsb} {vccd} {tsb + 2n} 0)
+vb6 s6 0 pwl(0 0      {tsa} 0      {tsa + 2n} {vccd} {tsb} {vccd} {tsb + 2n} {vccd})
+rd9 s9 d9 100
+rd8 s8 d8 100
+rd7 s7 d7 100
+rd6 s6 d6 100
+rd5 0  d5 100
+rd4 0  d4 100
+rd3 0  d3 100
+rd2 0  d2 100
+rd1 0  d1 100
+rd0 0  d0 100
 xlad  d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vccd vdac vref vccd 0 alars_ladder
 cwdac vdac 0 40f   $ estimated wire load, ladder to comparator
 
@@ -90,7 +108,11 @@ xdut vsh vdac clk clkb out ib vdda 0 alars_comparator
 xdn  out dec vccd 0 alars_level_down
 cdec dec 0 3f   $ estimated standard-cell input
 
+* A run for the decision alone stops after the steps of cycles 17 to 19
+.param level_search = 1
+
 .csparam lsbc  = {lsb}
+.csparam levelc = {level_search}
 .csparam tclkc = {tclk}
 .csparam vddc  = {vdd}
 
@@ -99,6 +121,9 @@ let t06   = 16.3*tclkc
 let tlo   = 29.3*tclkc
 let thi   = 38.3*tclkc
 let tstop = 38.35*tclkc
+if levelc < 0.5
+  let tstop = 20.1*tclkc
+end
 let trise = 18.5*tclkc
 let tfall = 19.5*tclkc
 let half  = vddc/2
@@ -106,37 +131,41 @@ tran 50n $&tstop
 
 * Each threshold is the search's last trial against the ladder's own level,
 * read in a reset half at that register, when vdac has settled from the kick.
-* The register has already moved on at tlo, so its level is read a cycle early.
-let tlo_dac = tlo - tclkc
 meas tran x06 find v(x) at=$&t06
-meas tran xlo find v(x) at=$&tlo
-meas tran xhi find v(x) at=$&thi
 meas tran vdac06 find v(vdac) at=$&t06
-meas tran vdaclo find v(vdac) at=$&tlo_dac
-meas tran vdachi find v(vdac) at=$&thi
 let thr06 = x06 + 512.5*lsbc - vdac06
-let thrlo = xlo + 192.5*lsbc - vdaclo
-let thrhi = xhi + 832.5*lsbc - vdachi
+let offset_lsb = thr06/lsbc
+echo "thr06 = $&thr06"
+echo "offset_lsb = $&offset_lsb"
+
 meas tran delay_rise trig v(clk) val=$&half rise=1 from=$&trise targ v(out) val=$&half rise=1 from=$&trise
 meas tran delay_fall trig v(clk) val=$&half rise=1 from=$&tfall targ v(out) val=$&half fall=1 from=$&tfall
-let offset_lsb     = thr06/lsbc
-let offset_lo_lsb  = thrlo/lsbc
-let offset_hi_lsb  = thrhi/lsbc
-let level_span_lsb = offset_hi_lsb - offset_lo_lsb
-let level_bow_lsb  = offset_lsb - (offset_lo_lsb + offset_hi_lsb)/2
-let decision_ns    = 1e9*delay_rise
+let decision_ns = 1e9*delay_rise
 if delay_fall > delay_rise
   let decision_ns = 1e9*delay_fall
 end
-echo "thr06 = $&thr06"
-echo "thrlo = $&thrlo"
-echo "thrhi = $&thrhi"
-echo "offset_lsb = $&offset_lsb"
-echo "offset_lo_lsb = $&offset_lo_lsb"
-echo "offset_hi_lsb = $&offset_hi_lsb"
-echo "level_span_lsb = $&level_span_lsb"
-echo "level_bow_lsb = $&level_bow_lsb"
 echo "decision_ns = $&decision_ns"
+
+* The register has already moved on at tlo, so its level is read a cycle early.
+if levelc > 0.5
+  let tlo_dac = tlo - tclkc
+  meas tran xlo find v(x) at=$&tlo
+  meas tran xhi find v(x) at=$&thi
+  meas tran vdaclo find v(vdac) at=$&tlo_dac
+  meas tran vdachi find v(vdac) at=$&thi
+  let thrlo = xlo + 192.5*lsbc - vdaclo
+  let thrhi = xhi + 832.5*lsbc - vdachi
+  let offset_lo_lsb  = thrlo/lsbc
+  let offset_hi_lsb  = thrhi/lsbc
+  let level_span_lsb = offset_hi_lsb - offset_lo_lsb
+  let level_bow_lsb  = offset_lsb - (offset_lo_lsb + offset_hi_lsb)/2
+  echo "thrlo = $&thrlo"
+  echo "thrhi = $&thrhi"
+  echo "offset_lo_lsb = $&offset_lo_lsb"
+  echo "offset_hi_lsb = $&offset_hi_lsb"
+  echo "level_span_lsb = $&level_span_lsb"
+  echo "level_bow_lsb = $&level_bow_lsb"
+end
 .endc
 
 .end
