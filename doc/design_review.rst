@@ -316,3 +316,119 @@ lists them. The runs named in the last column are those of the README, section 2
      - make builds build/venv with numpy and pytest for the tests and the command
        benches; .ci/run calls make test and make signoff
      - run G, on a clean clone with an empty HOME
+
+5 Review of the second and third releases
+=========================================
+
+The findings below are those of "Design review of the ALARS plan", section on the review
+of the second and third releases, R4-1 to R4-14, which reviewers outside this project made
+by reading every view and by runs of their own. This project took part in none of it. The
+fourth release takes R4-1 to R4-5, R4-7 and R4-14. R4-6, R4-12 and R4-13 belong to the
+controller's work of the fifth release, and R4-8 to R4-11 to the redrawing of the core in
+the sixth, so that each cell is drawn once after its circuit is settled; they stand in
+signoff/pending. Run N is the clean-clone run of the README, section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4-1
+     - the comparator's threshold bench drove inp through a plain 2 kohm and inn from a
+       lumped 40 kohm and 0.6 pF, so the threshold read about 2 LSB high and the
+       model's stored offset missed the transistors' by 2 to 3 LSB
+     - serious
+     - comparator_offset, ladder_dc and the noise bench's comparator take inp through
+       alars_sample_hold_filter and 40 fF of wire, and inn from alars_ladder at the
+       trial's register; the search moves inp only; the noise replica's tail comes
+       from alars_bias; the converter prints the raw codes (code plus stored offset)
+       of model and transistors
+     - threshold at 0.6 V and tt 2.86 LSB with the old drive, 1.00 LSB with the chain
+       drive on the old comparator (note "comparator_offset: threshold bench not
+       driven as the chain drives it"); own row model_raw_agreement, run N
+   * - R4-2
+     - the comparator's tail followed the constant-gm current, 1.5, 2.3 and 3.7 uA at
+       ss_cold, tt and ff_hot, so the decision was slowest where the current was
+       least (120 ns in the slowest mismatch sample at ss_cold)
+     - serious
+     - the comparator's sink is a Vgs/R branch slaved to the bias loop plus a quarter
+       unit of the loop current: 3.3, 3.6 and 4.1 uA (note "alars_bias: comparator
+       current fell at cold")
+     - own rows comparator_decision_samples (20 samples a corner) and
+       comparator_decision_vdda_high (20 samples, ss_cold at 3.6 V), run N
+   * - R4-3
+     - comparator_offset_sigma 4.99 against 5 LSB and noise_total 0.324 against
+       0.33 LSB, met only through the drawn wiring's capacitance
+     - serious
+     - the input pair doubled to w=24 a side (ABBAABBA), the integration capacitance
+       a sized device of two units a side; every own row with a spread bounded by a
+       goal at 0.8 of its limit; `make second-seeds` draws a second set of 20
+     - goals in signoff/alars.toml, run N; noise_total 0.283 LSB at ff_hot against the
+       0.264 LSB goal stands pending, since the other shares already add up to
+       0.256 LSB (note "alars_comparator: margins of release 4")
+   * - R4-4
+     - no power-down: 215 uW at tt and 376 uW at ff_hot with en low, and 17.5 uA from
+       vref into the idle ladder
+     - serious
+     - pwr_on from the synchronised en; bias, op-amp mirrors and the ladder's half-LSB
+       leg off with en low; the start-up wait restarts at each power-up; first code
+       75 cycles after en
+     - own rows standby_current and wake_first_code on the chain mismatch bench, which
+       starts every sample from 8 cycles of power-down; reading energy printed by the
+       power bench; bias_startup wakes a copy from power-down at every corner; run N
+   * - R4-5
+     - at ff_hot and vamp 0.073 V the output NMOS had Vds 72.9 mV against Vdsat
+       73.8 mV and a loop gain of 497
+     - serious
+     - the analog range of vamp and vsh starts at 0.15 V (raw code 128), where xn6 has
+       about 18 mV over 4 kT/q at 105 C; amp_transfer and sh_track sweep from there;
+       the datasheet says which codes each stored offset reaches
+     - benches/study/amp_headroom.sp (`make studies`); subtractor_linearity,
+       buffer_linearity and sh_track_error, run N
+   * - R4-6
+     - comparator clock gated by a NOR with no gating check
+     - serious
+     - the kit's integrated clock gate, with the controller's work of the fifth release
+     - pending (r4_6_clock_gate)
+   * - R4-7
+     - the model's INL ramp took 8 steps a code, so a ladder of 0.518 LSB INL read 0.500
+     - minor
+     - transitions taken exactly from the ladder levels, the ramp checked against
+       them, INL on raw codes (note "model_inl: a ramp of eight steps a code
+       misread the INL")
+     - tests/test_ramp.py (a 0.518 LSB ladder reads 0.518); inl row, run N
+   * - R4-8 to R4-11
+     - the drawn ladder's wiring resistance in no simulation; no matching check on the
+       GDS; the comparator wired by a general channel router; no substrate ties around
+       the resistor array or the pair
+     - serious
+     - the redrawn core of the sixth release
+     - pending (r4_8_ladder_wiring to r4_11_substrate_ties)
+   * - R4-12, R4-13
+     - rst_n released with no synchroniser; both timing corners on one nominal
+       extraction
+     - serious
+     - the controller's work of the fifth release
+     - pending (r4_12_reset_synchroniser, r4_13_timing_rc_corners)
+   * - R4-14
+     - CI took 38.7 minutes and 255 core-minutes on a quiet 8-core machine, and the
+       converter came within minutes of its time-out
+     - serious
+     - the chain deck at reltol 1e-3 (half the time points, the same codes); each
+       command bench runs a third of the cores' simulations at each corner; the
+       comparator bench's register step from one source a bit (half of each run)
+     - notes "converter: what a chain run's CPU time is spent on" and
+       "comparator_offset: the register step cost half of every run"; CPU table of
+       the README from run N
+   * - R4 minor
+     - the decision row said 10 LSB of overdrive; no source impedance of vref was
+       stated; power printed at tt only; the datasheet cited a row it did not hold
+     - minor
+     - the row says 1 LSB; vref at most 5 ohm (0.11 LSB), and every bench drives vref
+       through 5 ohm; the power bench runs at every corner (own stretch row
+       power_corners); the datasheet holds cal_gain_match
+     - datasheet sections 3.2, 4 and 6, run N
