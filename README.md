@@ -37,20 +37,26 @@ the usual charge-redistribution converter.
 The analog blocks use g5v0d10v5 devices on the 3.0 to 3.6 V supply. The ladder switches
 and the controller run from the 1.62 to 1.98 V core supply.
 
+With en low the macro is powered down. The controller drops pwr_on on the edge that idles
+it, which pulls the bias loop and every op-amp mirror off and rests the ladder at register
+0 with its half-LSB leg switched to ground, so only the subtractor's reference divider
+draws from vref. At each rising edge of en the 12-cycle start-up wait begins again, and
+the first calibrated code comes 75 cycles after the edge.
+
 The blocks are listed in this table. Each is one hand-written SPICE subcircuit.
 
 | block | file | function |
 |---|---|---|
-| alars_bias | circuits/alars_bias.sp | constant-gm bias with start-up |
-| alars_opamp | circuits/alars_opamp.sp | two-stage Miller op-amp, PMOS input, mirror gates behind a 1 Mohm and 2 pF filter |
+| alars_bias | circuits/alars_bias.sp | constant-gm bias with start-up, the comparator's current from a Vgs/R branch, power-down |
+| alars_opamp | circuits/alars_opamp.sp | two-stage Miller op-amp, PMOS input, mirror gates behind a 1 Mohm and 2 pF filter, pulled to vdda in power-down |
 | alars_input_mux | circuits/alars_input_mux.sp | sense and calibration input selection |
 | alars_subtractor | circuits/alars_subtractor.sp | gain 8, output centred at VREF/2 |
 | alars_sample_hold | circuits/alars_sample_hold.sp | switch, dummy, 230 kohm series resistor, MIM hold capacitor, unity buffer, 20 kohm and 2 pF output filter |
 | alars_comparator | circuits/alars_comparator.sp | PMOS-input dynamic latch with output latch, drawn |
 | alars_level_up, alars_level_down | circuits/ | core to analog supply and back |
-| alars_ladder | circuits/alars_ladder.sp | 10-bit R-2R with half-LSB stage and 0.6 pF output capacitor, drawn |
+| alars_ladder | circuits/alars_ladder.sp | 10-bit R-2R with a switched half-LSB stage and 0.6 pF output capacitor, drawn |
 | alars_top | circuits/alars_top.sp | the macro netlist |
-| alars_sar_ctrl | rtl/alars_sar_ctrl.sv | sequencing, calibration, offset subtraction |
+| alars_sar_ctrl | rtl/alars_sar_ctrl.sv | sequencing, calibration, offset subtraction, pwr_on |
 
 ### 1.1 The drawn core
 
@@ -218,6 +224,8 @@ failed is listed in signoff/pending.
 | `make sim BENCH=ladder_dc CORNER=tt` | one bench at one corner while designing |
 | `make layout` | draws the ladder and the comparator into build/layout with KLayout and Magic |
 | `make pictures` | writes doc/alars_ladder.png and doc/alars_comparator.png from the GDS |
+| `make second-seeds` | the offset and comparator rows on a second draw of 20 mismatch samples (SEED, 2 unless set), into build/signoff/second-seeds; not part of CI |
+| `make studies` | the design studies behind the datasheet's analog range and vref source impedance; not part of CI |
 | `make crossings` | the block benches and the converter at 192 and 832 at the five crossings, into doc/crossings.md; not part of CI; run H took 252 s of wall time with `CROSSINGS_JOBS=7` (4 jobs unless set) |
 
 Each of these commands builds what it needs first. The Python environment is a venv made
