@@ -42,6 +42,7 @@ CLOCK_STOP = 20e-6
 CHAIN_CYCLES = 90
 CONVERSION_CYCLES = 12
 READING_RATES = [1, 10]
+CONTROLLER_CORNERS = {"tt"}
 
 
 class WindowError(RuntimeError):
@@ -187,43 +188,54 @@ def main():
     if not CONTROLLER.exists():
         sys.exit(f"missing {CONTROLLER}: run make synth")
 
-    # the two parts share nothing, so they run side by side
+    # The two parts share nothing, so they run side by side. The controller on
+    # kit cells costs about 6 minutes of CPU a run in netlist expansion, so it is
+    # simulated at the corner of the power row alone.
+    with_controller = os.environ.get("SIGNOFF_CORNER", "tt") in CONTROLLER_CORNERS
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         chain_part = pool.submit(chain_power, work, header, cells, vdd, vccd)
-        controller_part = pool.submit(controller_power, work, header, vccd)
+        if with_controller:
+            controller_part = pool.submit(controller_power, work, header, vccd)
         try:
             analog_uw, drivers_uw, vref_uw, chain = chain_part.result()
         except WindowError as error:
             sys.exit(f"power: {error}")
-        controller_uw, leakage_uw, devices, points = controller_part.result()
-    analog_uw, drivers_uw, vref_uw, controller_uw, leakage_uw = (
-        value * 1e6 for value in (analog_uw, drivers_uw, vref_uw, controller_uw, leakage_uw))
+        if with_controller:
+            controller_uw, leakage_uw, devices, points = controller_part.result()
+    analog_uw, drivers_uw, vref_uw = (value * 1e6 for value in (analog_uw, drivers_uw, vref_uw))
 
     # Power-down and one reading from it; source currents read negative
     standby_uw = -(chain["standby_i_vdda"] * vdd + chain["standby_i_vccd"] * vccd) * 1e6
     standby_vref_uw = chain["standby_p_vref"] * 1e6
     reading_s = chain["t_valid0"] - chain["t_en"]
     chain_nj = -(chain["reading_q_vdda"] * vdd + chain["reading_q_vccd"] * vccd) * 1e9
-    controller_nj = controller_uw * reading_s * 1e3
 
     start, end = chain["window"]
     print(f"# chain averaged from {start * 1e6:.2f} to {end * 1e6:.2f} us, transient ends at {chain['t_last'] * 1e6:.2f} us")
     print("# reference load (ladder and subtractor divider), not part of total_uw")
     print(f"vref_uw = {vref_uw:.2f}")
     print(f"chain_points = {int(chain.get('points', 0))}")
-    print(f"controller_devices = {devices}")
-    print(f"controller_points = {points}")
     print(f"vdda_uw = {analog_uw:.2f}")
     print(f"vccd_chain_uw = {drivers_uw:.2f}")
-    print(f"controller_uw = {controller_uw:.2f}")
-    print(f"total_uw = {analog_uw + drivers_uw + controller_uw:.2f}")
-    print(f"# power-down over the {run_chain.STANDBY_CYCLES} cycles before en, controller with its clock stopped")
+    print("# both supplies less the controller, whose kit cells are simulated at tt alone")
+    print(f"chain_uw = {analog_uw + drivers_uw:.2f}")
+    print(f"# power-down over the {run_chain.STANDBY_CYCLES} cycles before en")
     print(f"standby_uw = {standby_uw:.4f}")
     print(f"standby_vref_uw = {standby_vref_uw:.4f}")
+    print(f"reading_chain_nj = {chain_nj:.2f}")
+    if not with_controller:
+        return
+
+    controller_uw, leakage_uw = controller_uw * 1e6, leakage_uw * 1e6
+    controller_nj = controller_uw * reading_s * 1e3
+    print(f"controller_devices = {devices}")
+    print(f"controller_points = {points}")
+    print(f"controller_uw = {controller_uw:.2f}")
+    print(f"total_uw = {analog_uw + drivers_uw + controller_uw:.2f}")
+    print("# controller with its clock stopped")
     print(f"controller_leakage_uw = {leakage_uw:.4f}")
     print(f"# one reading, en to the first valid code in {reading_s * 1e6:.1f} us; the controller's share is "
           f"its conversion power over that time")
-    print(f"reading_chain_nj = {chain_nj:.2f}")
     print(f"reading_controller_nj = {controller_nj:.2f}")
     print(f"reading_nj = {chain_nj + controller_nj:.2f}")
     for rate in READING_RATES:

@@ -208,23 +208,26 @@ The controller's sequence from enable is given in this table.
 
 | step | cycles | action |
 |---|---|---|
-| start-up | 12 after rst_n release | no calibration starts before the bias has settled |
-| synchronise | 2 | en passes two flip-flops |
-| settle | 4, or to the end of start-up | mux to calibration, sum cleared |
+| synchronise | 2 | en passes two flip-flops; pwr_on rises and powers the analog up |
+| start-up | 12 from pwr_on | no calibration starts before the bias, the op-amps' mirror filters and the subtractor have settled from power-down |
+| settle | 4, inside the start-up wait | mux to calibration, sum cleared |
 | calibrate | 48 | four conversions of the shorted input, codes summed |
 | offset | 0 | offset = round(sum / 4) − 512, clamped to ±64 LSB, cal_overflow if clamped |
 | convert | 12 each | code = clamp(raw − offset, 0, 1023), valid for one cycle |
 
-The first valid code comes 67 cycles after an enable edge, or 73 cycles when en rises with
-the release of rst_n. While en is low, valid and cal_busy are low and code, offset and
-cal_overflow keep their last values. The next rising edge of en calibrates again.
+The first valid code comes 75 cycles after a rising edge of en, from power-down and when
+en rises with the release of rst_n alike. While en is low, valid and cal_busy are low,
+code, offset and cal_overflow keep their last values, and the analog is powered down
+(section 6.1). pwr_on falls on the edge that idles the controller, so a conversion under
+way when en falls is dropped, with no strobe. The next rising edge of en calibrates again.
 
 The raw code runs from 1 to 1023, so with a stored offset o the calibrated code runs from
 1 − o to 1023 − o, clamped to 0 and 1023. Over the whole calibration range of ±64 LSB,
-codes 65 to 959 are reached whatever the offset, and the eight bridge settings (192 to
-832) and the SNDR sine (128 to 896) lie inside them. The hold and the comparator then see
-0.075 to 1.125 V. An offset beyond ±64 LSB sets cal_overflow, and the codes carry the
-excess as an error. The offsets measured before calibration are in section 4.
+codes 65 to 959 are reached whatever the offset. The analog range of section 3.1 is
+narrower: the eight bridge settings (192 to 832) lie inside it for every stored offset,
+and the SNDR sine (128 to 896) for stored offsets from 0 to +64 LSB. An offset beyond
+±64 LSB sets cal_overflow, and the codes carry the excess as an error. The offsets
+measured before calibration are in section 4.
 
 In the calibration both subtractor inputs reach inn through their own on-chip 500 ohm, so
 the offset is amplified with the same noise gain as in conversion; the ratio of the two
@@ -253,14 +256,15 @@ The requirements on the system are listed in this table.
 
 | requirement | value | reason |
 |---|---|---|
-| rst_n release | after vdda reaches 90 % | the controller's 12-cycle start-up wait counts from the release |
+| rst_n release | after vdda reaches 90 % | the controller's registers must not start before the supplies; its 12-cycle start-up wait counts from pwr_on |
 | rst_n release against clk | away from a rising edge of clk, at least 20 ns before it | rst_n is released asynchronously with no synchroniser inside the macro, and the flow's timing constraint bounds the recovery path by 20 ns |
 | en low time | at least 2 clock cycles | en passes a two-flip-flop synchroniser |
 | en after a supply change | toggle en | the stored offset is that of the last calibration |
 
 The bias starts from a 1 ms supply ramp and from its zero-current state within the time
-given in section 4. With rst_n and en released together the first valid code comes after
-73 cycles at every corner.
+given in section 4, and wakes from power-down within the time given in section 6.1. With
+rst_n and en released together, and after power-down, the first valid code comes after
+75 cycles at every corner.
 
 ## 8 Drawn core and controller layout
 

@@ -14,3 +14,16 @@ nothing is fixed. model_agreement reads 1 LSB, its limit, at ss_cold and ff_hot,
 closer threshold would give it margin.
 
 Run: run K of the README (converter at every corner, the model's lines of each log).
+
+## Cause and fix
+
+comparator_offset drove inp through a plain 2 kohm and inn from a lumped 40 kohm and
+0.6 pF, while in the chain vsh sits behind the hold's output filter and vdac is the
+ladder itself. With the chain's drive the threshold at 0.6 V and tt fell from 2.86 to
+1.00 LSB on the old comparator (note "comparator_offset: threshold bench not driven as
+the chain drives it"), and the model takes its threshold from that bench. The converter
+now also compares raw codes (code plus stored offset), so that an offset error of the
+model no longer cancels out, in the own row model_raw_agreement.
+
+In run N (README, section 2) the model stored −5, −4 and −6 LSB against the transistors'
+−4, −4 and −6 at tt, ss_cold and ff_hot, and the raw codes agreed within 1, 0 and 1 LSB.
