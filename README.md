@@ -72,45 +72,35 @@ DRC in the kit's KLayout deck and in Magic, LVS by Netgen and capacitance extrac
 each cell. In signoff/alars.toml both cells are simulated as their extracted netlists
 with wire capacitance in every bench that holds them; the other blocks are schematics
 with estimated wire loads. The pictures below are written from the GDS by
-layout/pictures.py (`make pictures`). The areas are those that signoff printed in run G
+layout/pictures.py (`make pictures`). The areas are those that signoff printed in run N
 (section 2).
 
 | cell | area | picture |
 |---|---|---|
 | alars_ladder | 67,245 um2 | doc/alars_ladder.png |
-| alars_comparator | 1,771 um2 | doc/alars_comparator.png |
+| alars_comparator | 2,458 um2 | doc/alars_comparator.png |
 
 ## 2 Results
 
 Every figure below comes from one run, named in the last column.
 
-- Run G is .ci/run on a clean clone of commit 963d1f7 on 2026-12-24, with an empty HOME.
-  It took 1096 s of wall time on 8 cores and 7,791 s of CPU time (user and system time of
-  .ci/run and all its children, from /usr/bin/time): the build, the tests, 24 converter
-  runs, 15 chain mismatch runs, 120 offset samples, one power run, the short block and
-  logic runs, the sign-off of the two drawn cells and the fault runs.
-- Run I is .ci/run on a clean clone of commit 85863d2 on 2026-12-24, with an empty HOME,
-  whose circuits and benches are those of run G. It gave the same figures in every row, in
-  1356 s of wall time and 9,919 s of CPU time; its converter runs took up to 238 to 245 s
-  of CPU each, against 166 to 172 s in run G, on the same work.
-- Run H is `make crossings` on commit 1860ce2, whose circuits are those of run G, on
-  2026-12-24. Its figures, failures included, are in doc/crossings.md.
-- Run J is .ci/run on a clean clone of commit a7feae9 on 2026-12-24, with an empty HOME,
-  the first with the model, model_inl, the flow and the sndr fault. Every row was met
-  and every configuration gave SIGNOFF PASS, in 1921 s of wall time and 13,868 s of CPU
-  time (231 core-minutes, above the 200 that CI may take; see the note "converter: CPU
-  time grew with oversubscribed cores"). Its circuits are those of run G.
-- Run K is .ci/run on a clean clone of commit 592f17e on 2026-12-24, with an empty HOME,
-  with each command bench held to two simulations at a time. Every row was met and every
-  configuration gave SIGNOFF PASS, in 1454 s of wall time and 9,719 s of CPU time
-  (162 core-minutes). The datasheet's plots are made from its folders.
-- Run L is `make sine-amplitudes CORNER=ff_hot` and `make inl-samples CORNER=tt` on commit
-  592f17e; its figures are in doc/datasheet.md.
-- Run A is .ci/run on a clean clone of commit 7bdfcbd on 2026-12-23, the first release,
-  every block a schematic. It took 1159 s of wall time on 8 cores.
+- Run N is .ci/run on a clean clone of commit e5e4102 on 2026-12-25, with an empty HOME,
+  the first with power-down, the comparator driven as the chain drives it and the margin
+  goals. It took 2349 s of wall time on 8 cores and 14,400 s of CPU time (240
+  core-minutes, user and system time of .ci/run and all its children, from
+  /usr/bin/time). Every row of the specification and every own row was met; the verdict
+  of alars was SIGNOFF FAIL only because the goal on comparator_offset_sigma (4.478 LSB
+  against 4) was missed and not yet listed, and alars_comparator and alars_ladder gave
+  SIGNOFF PASS.
+- Run O is .ci/run on a clean clone of the commit that lands, whose circuits are those of
+  run N; its power bench simulates the controller at tt alone. Its time is in section 2.1.
+- Runs G to M are the runs of the second and third releases, on circuits before power-down
+  and before the comparator's current was held at cold (run G: commit 963d1f7, run K:
+  commit 592f17e, run L: `make sine-amplitudes` and `make inl-samples` on 592f17e).
+  Figures that still come from them are named so.
 
-In run G the ladder and the comparator are simulated as their extracted netlists, with
-wire capacitance, in every bench that holds them, and every other block as its
+In these runs the ladder and the comparator are simulated as their extracted netlists,
+with wire capacitance, in every bench that holds them, and every other block as its
 schematic with estimated wire loads. The column "view" says "extracted core" where the
 row's bench holds either drawn cell. signoff's own table calls every such row "met on
 the schematic", since some block of its bench is still a schematic.
@@ -120,92 +110,98 @@ corners tt, ss_cold and ff_hot unless a corner is named.
 
 | row | limit | result | where | view | run |
 |---|---|---|---|---|---|
-| eight-point error, whole chain | 1.5 LSB | 0.64 LSB (0 at tt, 0.43 at ff_hot) | ss_cold | extracted core | G |
-| conversion at typical | 1.5 LSB | 0 LSB | tt | extracted core | G |
-| gain error | ±1 %FS | −0.31 %FS (0 at tt, +0.16 at ss_cold) | ff_hot | extracted core | G |
-| first valid code after enable | 80 cycles | 73 cycles | every corner | extracted core | G |
-| power from both supplies | 280 uW | 215.4 uW | tt | extracted core | G |
-| amplifier offset before calibration, 20 samples | ±64 LSB | −21.3 to +15.9 LSB | ss_cold | extracted core | G |
-| comparator offset before calibration, 20 samples | ±64 LSB | −3.2 to +14.0 LSB | ff_hot | extracted core | G |
-| subtractor loop phase margin | 55 deg | 80.5 deg | ff_hot | schematic | G |
-| hold buffer loop phase margin | 55 deg | 83.4 deg | ff_hot | extracted core | G |
-| bias start-up, from a 1 ms ramp and from the zero-current state | 50 us | 0.55 us | ss_cold | extracted core | G |
-| controller bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | logic | G |
-| hold droop at 105 C (stretch) | 0.5 LSB | 0.074 LSB | ff_hot | extracted core | G |
-| SNDR of the model with .noise estimate | 54 dB | 55.86 dB (57.14 at tt, 57.72 at ss_cold) | ff_hot | model | K |
-| model against transistor codes | 1 LSB | 1 LSB (0 at tt) | ss_cold, ff_hot | model, extracted core | J |
-| controller flow: violations, setup and hold slack with 5 % derate | 0, 0 ns, 0 ns | met | two Liberty corners | routed | J |
-| INL with a mismatched ladder (stretch), 20 samples | 0.5 LSB | 0.45 LSB | ss_cold | model | J |
+| eight-point error, whole chain | 1.5 LSB | 0.90 LSB (0.73 at tt, 0 at ss_cold) | ff_hot | extracted core | N |
+| conversion at typical | 1.5 LSB | 0.73 LSB | tt | extracted core | N |
+| gain error | ±1 %FS | −0.21 %FS (−0.20 at tt, 0 at ss_cold) | ff_hot | extracted core | N |
+| first valid code after enable | 80 cycles | 75 cycles | every corner | extracted core | N |
+| power from both supplies | 280 uW | 225.29 uW | tt | extracted core | N |
+| amplifier offset before calibration, 20 samples | ±64 LSB | −16.7 to +9.7 LSB | ff_hot | schematic | N |
+| comparator offset before calibration, 20 samples | ±64 LSB | −8.6 to +10.7 LSB | ff_hot | extracted core | N |
+| subtractor loop phase margin | 55 deg | 80.5 deg | ff_hot | schematic | N |
+| hold buffer loop phase margin | 55 deg | 83.4 deg | ff_hot | extracted core | N |
+| bias start-up, from a 1 ms ramp, from the zero-current state and from power-down | 50 us | 0.59 us | ss_cold | schematic | N |
+| controller bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | logic | N |
+| SNDR of the model with .noise estimate | 54 dB | 56.58 dB (57.84 at best) | ff_hot | model | N |
+| model against transistor codes | 1 LSB | 1 LSB (0 at ss_cold) | tt, ff_hot | model, extracted core | N |
+| controller flow: violations, setup and hold slack with 5 % derate | 0, 0 ns, 0 ns | 0, 17.54 ns, 0.158 ns | two Liberty corners | routed | N |
+| INL with a mismatched ladder (stretch), 20 samples | 0.5 LSB | 0.443 LSB | tt | model | N |
+| hold droop at 105 C (stretch) | 0.5 LSB | 0.074 LSB | ff_hot | extracted core | N |
 
-Of the power, the analog supply takes 214.72 uW, the core supply's drivers and shifters
-0.20 uW and the controller 0.43 uW. The reference carries a further 32.58 uW into the
-ladder and the subtractor's divider, which the power row leaves out (run G).
+Of the power at tt, the analog supply takes 220.62 uW, the core supply's drivers and
+shifters 0.20 uW and the controller 4.47 uW. The controller's figure is high by up to
+about 4 uW, because one of its flip-flops sits in a balanced state for half a cycle in
+that simulation (note "power: the controller on kit cells drew a static current in one
+flip-flop"); at ss_cold and ff_hot it read 0.26 and 2.99 uW. The reference carries a
+further 32.45 uW into the ladder and the subtractor's divider, which the power row leaves
+out (run N).
 
-The rows that the project added are listed in this table: those from the design reviews
-and those of the drawn cells' own configurations.
+The rows that the project added are listed in this table: those from the design reviews,
+power-down and those of the drawn cells' own configurations. The goal is 0.8 of the
+row's allowed deviation from the ideal, as section 9.1 of the architecture asks.
 
-| row | limit | result | where | view | run |
-|---|---|---|---|---|---|
-| calibration against conversion path gain (DR-1), 20 samples | ±0.2 % | −0.12 to +0.14 % | ss_cold, ff_hot | extracted core | G |
-| subtractor nonlinearity, 0.075 to 1.125 V (DR-2) | 0.1 LSB | 0.044 LSB | ff_hot | extracted core | G |
-| buffer nonlinearity, 0.075 to 1.125 V (DR-2) | 0.1 LSB | 0.0043 LSB | ff_hot | extracted core | G |
-| hold track error after two cycles (DR-3) | 0.05 LSB | 0.013 LSB | ff_hot | extracted core | G |
-| ladder MSB step error (DR-9) | ±0.3 LSB | −0.047 LSB | ff_hot | extracted core | G |
-| ladder INL (DR-9) | 0.3 LSB | 0.043 LSB | ff_hot | extracted core | G |
-| ladder level of register 0 and 1023 (DR-12) | 0.4 to 0.6, 1022.5 to 1024.5 LSB | 0.4999 to 0.5004, 1023.48 LSB | ss_cold, ff_hot | extracted core | G |
-| ladder settling to 0.05 LSB | 2000 ns | 428 ns | ss_cold | extracted core | G |
-| comparator threshold change, 0.225 to 0.975 V, 20 samples | ±1 LSB | −0.27 LSB | ss_cold | extracted core | G |
-| comparator threshold bow at 0.6 V, 20 samples | ±0.25 LSB | 0.086 LSB | ss_cold | extracted core | G |
-| calibrated error of the chain, 5 samples (R3-2) | 1.5 LSB | 0.5 LSB | every corner | extracted core | G |
-| noise at the decision besides quantisation (R3-6) | 0.33 LSB | 0.324 LSB (0.246 at tt, 0.193 at ss_cold) | ff_hot | extracted core | G |
-| front end offset sigma at vsh, 20 samples (R3-4) | 12.4 LSB | 9.17 LSB | ss_cold | extracted core | G |
-| comparator offset sigma, 20 samples (R3-4) | 5 LSB | 4.99 LSB (4.51 at tt, 4.27 at ss_cold) | ff_hot | extracted core | G |
-| comparator decision, 10 LSB overdrive | 100 ns | 85.8 ns (60.6 at tt, 42.6 at ff_hot) | ss_cold | extracted cell | G |
-| comparator decision with vdda at 3.6 V | 100 ns | 90.6 ns | ss_cold | extracted cell | G |
-| ladder INL, ladder alone | 0.3 LSB | 0.043 LSB | ff_hot | extracted cell | G |
+| row | limit | goal | result | where | view | run |
+|---|---|---|---|---|---|---|
+| calibration against conversion path gain (DR-1), 20 samples | ±0.2 % | ±0.16 % | −0.09 to +0.15 % | ff_hot | schematic | N |
+| subtractor nonlinearity, 0.15 to 1.125 V (DR-2, R4-5) | 0.1 LSB | 0.08 LSB | 0.0075 LSB | ff_hot | extracted core | N |
+| buffer nonlinearity, 0.15 to 1.125 V (DR-2, R4-5) | 0.1 LSB | 0.08 LSB | 0.0013 LSB | ss_cold | extracted core | N |
+| hold track error after two cycles, with ff_passives_high (DR-3) | 0.05 LSB | 0.04 LSB | 0.011 LSB | ff_hot | extracted core | N |
+| ladder MSB step error (DR-9) | ±0.3 LSB | ±0.24 LSB | −0.047 LSB | ff_hot | extracted core | N |
+| ladder INL, vref through 5 ohm (DR-9) | 0.3 LSB | 0.24 LSB | 0.107 LSB | ff_hot | extracted core | N |
+| ladder level of register 0 and 1023 (DR-12) | 0.4 to 0.6, 1022.5 to 1024.5 LSB | 0.42 to 0.58, 1022.7 to 1024.3 | 0.4999 to 0.5003, 1023.5 LSB | ss_cold, ff_hot | extracted core | N |
+| ladder settling to 0.05 LSB | 2000 ns | 1600 ns | 446 ns | ss_cold | extracted core | N |
+| comparator threshold change, 0.225 to 0.975 V, 20 samples | ±1 LSB | ±0.8 LSB | −0.16 LSB | ss_cold | extracted core | N |
+| comparator threshold bow at 0.6 V, 20 samples | ±0.25 LSB | ±0.2 LSB | 0.072 LSB | ss_cold | extracted core | N |
+| calibrated error of the chain, 5 samples (R3-2) | 1.5 LSB | | 0.5 LSB | tt, ff_hot | extracted core | N |
+| noise at the decision besides quantisation (R3-6) | 0.33 LSB | 0.264 LSB, missed | 0.283 LSB (0.230 at tt) | ff_hot | extracted core | N |
+| front end offset sigma at vsh, 20 samples (R3-4) | 12.4 LSB | 9.92 LSB | 6.34 LSB | ss_cold | schematic | N |
+| comparator offset sigma, 20 samples (R3-4) | 5 LSB | 4 LSB, missed | 4.48 LSB (3.79 at best) | ff_hot | extracted core | N |
+| comparator decision, 1 LSB overdrive, 20 samples (R4-2) | 100 ns | 80 ns | 70.8 ns | ss_cold | extracted core | N |
+| the same with vdda at 3.6 V, 20 samples (R4-2) | 100 ns | 80 ns | 74.7 ns | ss_cold | extracted core | N |
+| comparator decision, nominal, comparator alone | 100 ns | 80 ns | met | every corner | extracted cell | N |
+| model against transistor raw codes (R4-1) | 1 LSB | | 1 LSB (0 at ss_cold) | tt, ff_hot | model, extracted core | N |
+| standby current of vdda and vccd, 5 samples (R4-4) | 1 uA at tt | | 0.0013 uA (0.27 uA at ff_hot) | tt | extracted core | N |
+| first valid code after 8 cycles of power-down, 5 samples (R4-4) | 80 cycles | | 75 cycles | every corner | extracted core | N |
+| ladder INL, ladder alone | 0.3 LSB | 0.24 LSB | met | every corner | extracted cell | N |
 
-In the 15 chain mismatch runs the controller stored offsets from −20 to +9 LSB (−4, −4,
-−16, +8 and −19 LSB at tt), and every calibrated error was 0 or 0.5 LSB (run G).
+In the 15 chain mismatch runs, each started from power-down, the controller stored offsets
+from −16 to +12 LSB and every calibrated error was 0 or 0.5 LSB. In power-down vref still
+feeds the subtractor's divider, 0.67 uA at tt and 0.74 uA at ff_hot; the macro's own
+supplies draw 0.0013 uA at tt and up to 0.27 uA at ff_hot, almost all of it leakage of the
+core-supply drivers (run N). One reading from power-down takes 66.25 nJ at tt, so the
+average power is 0.076 uW at one reading a second and 0.67 uW at ten (run N).
 
-The comparator's offset sigma stands close to its limit in run G. The mismatch draws of
-a drawn cell follow the order of its extracted devices, so they change whenever the
-drawing does; across the variants tried in this release, 20-sample sets at ff_hot read
-from 3.6 to 5.4 LSB. 60 samples of the design of run G at ff_hot, by
-`signoff sim signoff/alars.toml comparator_offset --corner ff_hot --samples 60` on
-commit f0b6f28, gave 4.53 LSB; with that sigma a fresh set of 20 reads above 5 LSB about
-one time in five.
+The comparator's offset sigma depends on the draw. The design read 3.26, 3.13 and
+3.59 LSB at tt, ss_cold and ff_hot on the default seeds before the power-down devices
+were merged into the bias and the ladder, which moved every mismatch draw, and 3.79 to
+4.48 LSB in run N; `make second-seeds` draws another 20.
 
 ### 2.1 CPU time of CI
 
-The runs of run G are counted in this table. For the converter and the chain mismatch
-bench the time is the CPU time that each run printed; the converter prints the slowest
-of its eight. For the decks it is the time from each run's deck to the end of its log,
-with every core shared, so it is an upper bound of the CPU time. The power run's CPU
-time comes from /usr/bin/time around `signoff sim signoff/alars.toml power --corner tt`
-on commit 963d1f7 alone. The last row is the measured total.
+The runs of run N are counted in this table. For the command benches the time is the CPU
+time that each simulation printed; for the decks it is the time from each run's deck to
+the end of its log, with every core shared, so it is an upper bound of the CPU time. The
+last rows are the measured totals.
 
 | runs | count | one run | core-minutes |
 |---|---|---|---|
-| converter, extracted core, 76 cycles | 8 settings x 3 corners | at most 166 to 172 s CPU | at most 69 |
-| chain mismatch, 98 cycles | 5 samples x 3 corners | 125 to 147 s CPU | 34 |
-| power: chain over 88 cycles, controller as kit cells over 14 cycles | 1 | 360 s CPU, with its extraction and set-up | 6 |
-| comparator_offset, extracted comparator | 20 samples x 3 corners, and 4 in its own configuration | 9 to 40 s | at most 35 |
-| diffamp_offset | 20 samples x 3 corners | 0.5 to 3.4 s | at most 2 |
-| noise, ladder_dc (twice), sh_track, sh_droop, amp_transfer, bias_startup, both loops | 27 | 2 to 109 s | at most 13 |
-| faults: bias_startup_gate and miller_cap_decimal at 3 corners, pair_drain_crossed by LVS, raw_without_half_lsb in the logic check | 8 | | at most 1 |
-| added in the third release, run K: the converter's model blocks (front, ladder, hold, droop, comparator) | 3 corners | 66 to 70 s CPU | about 3.5 |
-| model: blocks with noise, two 4096-sample sines, run K | 3 corners | 91 to 100 s CPU | about 5 |
-| model_inl: ladder alone and a 8,225-step ramp through the model, run K | 20 samples x 3 corners | 3.3 s CPU for the ladder, under 2 s for the model | about 5 |
-| fault subtractor_narrow_resistors on the sndr row | up to 3 corners | 128 s CPU at tt, in `signoff sim` before CI | about 7 |
-| flow: the controller through OpenROAD, placed, clock tree, routed, two timing corners, run K | 1 | 172 s CPU | about 3 |
-| the rest: builds, tests, logic check, DRC, LVS and extraction of both cells, signoff's own work | | | the remainder |
-| total, measured in run G | | | 130 |
-| total, measured in run J, before each command bench was held to two simulations at a time | | | 231 |
-| total, measured in run K, converter runs at most 166 to 176 s CPU | | | 162 |
+| converter, extracted core, 76 cycles, and its model blocks | 8 settings x 3 corners, 5 blocks x 3 | 105 to 142 s CPU a setting, 130 to 149 s for the blocks of a corner | 71 |
+| chain mismatch from power-down, 108 cycles | 5 samples x 3 corners | 145 to 166 s CPU | 39 |
+| comparator_offset, extracted comparator and ladder | 20 samples x 3 corners, 20 at 3.6 V (decision only) | up to 100 s | 76 |
+| power: chain over 90 cycles, controller as kit cells at every corner | 3 | | about 25 |
+| diffamp_offset, noise, ladder_dc, sh_track, sh_droop, amp_transfer, bias_startup, both loops | 87 | 1 to 197 s | about 16 |
+| model, model_inl, faults, flow, builds, tests, DRC, LVS and extraction | | | the remainder |
+| total, measured in run N | | | 240 |
+| total, measured in run M of the third release | | | 167 |
 
-The total stays under the 200 core-minutes that CI may take; run I took 165 core-minutes for
-the same runs. On a machine with 2 cores the
-same work would need about 65 minutes of wall time, an estimate from the total, not a run.
+Run N is over the CI budget of section 9.8 of the architecture (150 core-minutes, 25
+minutes of wall time on 8 cores). The chain deck's tolerance and the comparator bench's
+register step each halved their runs (notes "converter: what a chain run's CPU time is
+spent on" and "comparator_offset: the register step cost half of every run"), but the
+comparator's 80 runs with the ladder, the chain mismatch bench's power-down and the power
+bench at every corner added more. Run O simulates the controller at tt alone. The bar
+stays in signoff/pending as ci_cpu_bar. Under load every simulation's CPU time grows:
+a converter setting took 75 to 110 s of CPU with two corners running and 105 to 142 s in
+run N.
 
 ## 3 Building and testing
 
