@@ -76,6 +76,7 @@ take their ends together.
 | junction temperature | −40 | 27 | 105 | C |
 | clock frequency | | 240 | | kHz |
 | bridge source impedance, each input | | 500 | | ohm |
+| reference source impedance | | | 5 | ohm |
 | inp − inn, eight-point range (codes 192 to 832) | −47 | | +47 | mV |
 
 | corner | process | vdda | vccd | temperature | resistors, capacitors |
@@ -128,8 +129,8 @@ offset is given in this table.
 The eight settings therefore stay in the analog range for every stored offset of the
 calibration range (±64 LSB). The SNDR sine stays in it for stored offsets from 0 to
 +64 LSB, and with a negative offset its lowest −o codes are converted below 0.15 V. The
-offsets stored so far are −20 to +9 LSB in the 15 chain mismatch runs of run G and −7 to
-−4 LSB in the model at the three corners (run K), so up to 20 codes of the sine lie
+offsets stored so far are −16 to +12 LSB in the 15 chain mismatch runs of run N and −6 to
+−4 LSB in the model at the three corners (run N), so up to 16 codes of the sine lie
 below the range. The model's SNDR still counts them, because the subtractor and buffer
 curves that it uses are swept over ±80 mV at the bridge, past both ends of the range.
 
@@ -173,7 +174,9 @@ that is excited from the same pin. The currents of the bridge and of the subtrac
 divider do not change during a conversion. The figures come from `signoff sim
 benches/study/alars_study.toml vref_source --corner tt,ss_cold,ff_hot -j 2` on commit
 300ab0b, with the extracted ladder and comparator, the comparator in reset as the
-ladder's load.
+ladder's load. Every bench that holds the ladder (the converter, the chain mismatch and
+power benches, comparator_offset, ladder_dc and the model's ladder levels) drives vref
+through 5 ohm since run N.
 
 ## 4 Electrical characteristics
 
@@ -183,19 +186,28 @@ given, or the project's own row.
 
 | characteristic | min | typ (tt) | max | limit | view | run |
 |---|---|---|---|---|---|---|
-| eight-point error after calibration | | 0 LSB | 0.64 LSB | 1.5 LSB | extracted core | G |
-| gain error | −0.31 %FS | 0 %FS | +0.16 %FS | ±1 %FS | extracted core | G |
-| enable to first valid code, with rst_n | | 73 cycles | 73 cycles | 80 cycles | extracted core | G, J |
-| amplifier offset before calibration, 20 samples | −21.3 LSB | | +15.9 LSB | ±64 LSB | extracted core | G |
-| comparator offset before calibration, 20 samples | −3.2 LSB | | +14.0 LSB | ±64 LSB | extracted core | G |
-| noise at the decision besides quantisation (.noise estimate) | 0.193 LSB | 0.246 LSB | 0.324 LSB | 0.33 LSB | extracted core | G |
-| SNDR, 205/4096 x 20 kHz sine, codes 128 to 896, with noise | 55.86 dB (ff_hot) | 57.14 dB | 57.72 dB (ss_cold) | 54 dB | model | K |
+| eight-point error after calibration | | 0.73 LSB | 0.90 LSB (ff_hot) | 1.5 LSB | extracted core | N |
+| gain error | −0.21 %FS (ff_hot) | −0.20 %FS | 0 %FS (ss_cold) | ±1 %FS | extracted core | N |
+| enable to first valid code, from power-down or with rst_n | | 75 cycles | 75 cycles | 80 cycles | extracted core | N |
+| amplifier offset before calibration, 20 samples | −16.7 LSB | | +9.7 LSB | ±64 LSB | schematic | N |
+| comparator offset before calibration, 20 samples | −8.6 LSB | | +10.7 LSB | ±64 LSB | extracted core | N |
+| comparator offset sigma, 20 samples | 3.79 LSB | | 4.48 LSB (ff_hot) | 5 LSB | extracted core | N |
+| calibration against conversion path gain (cal_gain_match), 20 samples | −0.09 % | | +0.15 % | ±0.2 % | schematic | N |
+| comparator decision, 1 LSB overdrive, 20 samples | 55.2 ns | | 70.8 ns (ss_cold) | 100 ns | extracted core | N |
+| the same with vdda at 3.6 V, 20 samples | 61.4 ns | | 74.7 ns (ss_cold) | 100 ns | extracted core | N |
+| noise at the decision besides quantisation (.noise estimate) | | 0.230 LSB | 0.283 LSB (ff_hot) | 0.33 LSB | extracted core | N |
+| SNDR, 205/4096 x 20 kHz sine, codes 128 to 896, with noise | 56.58 dB (ff_hot) | | 57.84 dB | 54 dB | model | N |
 | SNDR without noise, same sine | | | 59.43 dB (ff_hot) | | model | L |
-| INL with a mismatched ladder, ideal front end, 20 samples at each corner | 0.12 LSB | | 0.45 LSB | 0.5 LSB (stretch) | model | J |
-| model against transistor codes, eight settings | 0 LSB (tt) | | 1 LSB (ss_cold, ff_hot) | 1 LSB | model, extracted core | J, K |
-| hold droop over a conversion at 105 C | | | 0.074 LSB | 0.5 LSB (stretch) | extracted core | G, J |
-| bias start-up | | | 0.55 us | 50 us | extracted core | G |
-| phase margin, subtractor and hold buffer | 80.5 deg | | | 55 deg | schematic, extracted core | G |
+| INL with a mismatched ladder, ideal front end, 20 samples at each corner | 0.083 LSB | | 0.443 LSB | 0.5 LSB (stretch) | model | N |
+| model against transistor codes, eight settings | 0 LSB (ss_cold) | | 1 LSB (tt, ff_hot) | 1 LSB | model, extracted core | N |
+| model against transistor raw codes, eight settings | 0 LSB (ss_cold) | | 1 LSB (tt, ff_hot) | 1 LSB | model, extracted core | N |
+| hold droop over a conversion at 105 C | | | 0.074 LSB | 0.5 LSB (stretch) | extracted core | N |
+| bias start-up, from a ramp, from zero current and from power-down | | | 0.59 us | 50 us | schematic | N |
+| phase margin, subtractor and hold buffer | 80.5 deg | | | 55 deg | schematic, extracted core | N |
+
+The SNDR without noise comes from run L, on the circuits before the fourth release. The
+INL is read from the exact transitions of the ladder levels, and the model's ramp is
+checked against them (section 9).
 
 ## 5 Conversion sequence and calibration
 
@@ -235,20 +247,49 @@ paths is the row cal_gain_match of section 4.
 
 ## 6 Power
 
-The power is taken from the supplies at 20 kS/s with en high, the bridge and the
-reference's own source left out. The split is given in this table.
+The power is taken from the supplies at 20 kS/s with en high, averaged over one conversion
+after the first valid code, with the bridge and the reference's own source left out. The
+split at each corner is given in this table (run N, in which the power bench simulated the
+controller at every corner).
 
-| supply | tt | ss_cold | ff_hot | run |
+| supply | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vdda | 220.62 uW | 134.72 uW | 378.86 uW |
+| vccd, drivers and level shifters | 0.20 uW | 0.14 uW | 2.79 uW |
+| vccd, controller as kit cells | 4.47 uW | 0.26 uW | 2.99 uW |
+| total of both supplies (limit 280 uW at tt) | 225.29 uW | 135.12 uW | 384.63 uW |
+| reference load, ladder and subtractor divider, not in the total | 32.45 uW | 29.47 uW | 35.44 uW |
+
+The power row of the specification holds at tt only. The controller's figure at tt is
+high by up to about 4 uW, since one of its flip-flops sits in a balanced state for half a
+cycle in that simulation, a cause not yet found. From run O on, the controller on kit
+cells is simulated at tt alone, and the power bench prints the rest of the total at the
+extremes.
+
+### 6.1 Power-down
+
+With en low the analog is off: the controller's pwr_on falls on the edge that idles it,
+nb of the bias is pulled to vss and pb to vdda, the start-up's pull-up is cut, every
+op-amp's mirror gate is pulled to vdda, the comparator's clock rests low, and the ladder
+rests at register 0 with its half-LSB leg switched to ground. Only the subtractor's
+reference divider still draws from vref. At each rising edge of en the 12-cycle start-up
+wait begins again, long enough for the bias (under 0.6 us), the op-amps' mirror filters
+(under 20 us to 1 mV at ss_cold) and the subtractor to settle.
+
+The figures in power-down and of one reading from it are given in this table (run N).
+The standby currents are those of the chain mismatch bench, 5 samples at each corner,
+read over the two cycles before en rises after 8 cycles of power-down, with the controller
+in d_cosim; the controller's leakage is that of its kit cells with the clock stopped. A
+reading is en rising to the first valid code, 75 cycles.
+
+| figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| vdda, over the 88 cycles of the power bench | 214.72 uW | | | G |
-| vdda, over the last conversion before the first code | 216.12 uW | 130.80 uW | 375.57 uW | J |
-| vccd, drivers and level shifters | 0.20 uW | | | G |
-| vccd, controller as kit cells | 0.43 uW | | | G |
-| total of both supplies (limit 280 uW at tt) | 215.35 uW | | | G |
-| reference load, ladder and subtractor divider, not in the total | 32.58 uW | | | G |
-
-The power row of the specification holds at tt only; the other corners were not run
-through the power bench.
+| standby current, vdda and vccd | 0.0009 to 0.0013 uA | 0.0004 uA | 0.14 to 0.27 uA | 1 uA at tt |
+| reference current in power-down | 0.67 uA | 0.61 uA | 0.74 uA | |
+| controller leakage, clock stopped | 0.0077 uW | 0.0052 uW | 0.2587 uW | |
+| energy of one reading | 66.25 nJ | 39.46 nJ | 113.82 nJ | |
+| average power, one reading a second | 0.076 uW | 0.046 uW | 0.86 uW | |
+| average power, ten readings a second | 0.67 uW | 0.40 uW | 1.88 uW | |
 
 ## 7 Start-up and reset
 
@@ -279,22 +320,22 @@ scripts/flow_alars_sar_ctrl.py: placed, clock tree and routed, with the results 
 
 | figure | value |
 |---|---|
-| routing violations (run K) | 0 |
-| worst setup slack, 5 % derate, ss_n40C_1v60 | 17.05 ns |
-| worst hold slack, 5 % derate, ff_n40C_1v95 | 0.157 ns |
-| die area | 10,879.5 um2 |
-| cells | 440 |
+| routing violations (run N) | 0 |
+| worst setup slack, 5 % derate, ss_n40C_1v60 | 17.54 ns |
+| worst hold slack, 5 % derate, ff_n40C_1v95 | 0.158 ns |
+| die area | 11,106.0 um2 |
+| cells | 476 |
 
-These figures come from the flow bench in run K, which took 172 s of CPU (the slow corner
-is ss_n40C_1v60 and the fast ff_n40C_1v95; the fast corner's setup slack is 19.08 ns and
-the slow corner's hold slack 0.641 ns). The parasitics come from
+These figures come from the flow bench in run N, which took 235 s of CPU (the slow corner
+is ss_n40C_1v60 and the fast ff_n40C_1v95; the fast corner's setup slack is 19.17 ns and
+the slow corner's hold slack 0.643 ns). The parasitics come from
 one nominal RC extraction, and the rst_n release is bounded only by a 20 ns recovery
 constraint with no synchroniser in the controller.
 
 | cell | area | run |
 |---|---|---|
-| alars_ladder | 67,245 um2 | G |
-| alars_comparator | 1,771 um2 | G |
+| alars_ladder | 67,245 um2 | N |
+| alars_comparator | 2,458 um2 | N |
 
 ![drawn cells](datasheet_layout.png)
 
@@ -348,17 +389,23 @@ this table (run L).
 | THD | −51.7 dB | −64.7 dB | −71.4 dB | −75.2 dB | −79.8 dB | −77.0 dB | −70.4 dB |
 
 With 100 ladder mismatch samples at tt (run L) the INL of the model read 0.094 to
-0.451 LSB and the DNL 0.125 to 0.875 LSB.
+0.451 LSB and the DNL 0.125 to 0.875 LSB, from a ramp of eight steps a code, before the
+reading described below.
 
-The model's stored offset lies 2 to 3 LSB below the transistors' (−5 against −3 at tt,
-−4 against −2 at ss_cold, −7 against −4 at ff_hot, run K) while its codes agree within
-1 LSB. The comparator threshold that comparator_offset measures lies 2 to 3 LSB above
-the one that the chain shows, and the cause has not been traced (note "model: stored
-offset below the transistors'").
+The model's INL is read from the exact transitions of the ladder levels, on raw codes, so
+the lowest code is always 1 whatever the offset stored. The model's own ramp of eight
+steps a code is kept as a check: each of its codes must equal the code that the same
+search gives from the levels (note "model_inl: a ramp of eight steps a code misread the
+INL").
+
+The model's stored offset agrees with the transistors' within 1 LSB: −5 against −4 at tt,
+−4 against −4 at ss_cold and −6 against −6 at ff_hot (run N), since comparator_offset
+drives the comparator as the chain does (note "model: stored offset below the
+transistors'"). The own row model_raw_agreement compares raw codes, so that an offset
+error of the model cannot cancel out of the calibrated codes.
 
 The plots below are written by scripts/datasheet_plots.py (`make datasheet-plots`) from
-the folders of run K. The INL is read from a ramp of eight steps a code, so it moves in
-steps of 0.125 LSB.
+the folders of run N.
 
 ![model spectrum](datasheet_spectrum.png)
 
@@ -369,7 +416,7 @@ steps of 0.125 LSB.
 ## 10 Corners
 
 The analog supply power over one conversion and the time from enable to the first code at
-each corner are shown below (run K).
+each corner are shown below (run N).
 
 ![corners](datasheet_corners.png)
 
@@ -384,3 +431,10 @@ each corner are shown below (run K).
   of CPU time. Its circuits are those of run G.
 - Run L is `make sine-amplitudes CORNER=ff_hot` and `make inl-samples CORNER=tt` on
   commit 592f17e on 2026-12-24, whose circuits are those of run G.
+- Run N is .ci/run on a clean clone of commit e5e4102 on 2026-12-25, with an empty HOME,
+  the first with power-down, the comparator's current held at cold and its bench driven
+  as the chain drives it: 2349 s of wall time on 8 cores and 14,400 s of CPU time. Every
+  row was met; alars gave SIGNOFF FAIL only for the goal on comparator_offset_sigma,
+  missed and not yet listed, and the drawn cells SIGNOFF PASS.
+- Run O is .ci/run on a clean clone of the commit that lands, with the circuits of run N
+  (README, section 2).
