@@ -367,9 +367,11 @@ signoff/pending. Run N is the clean-clone run of the README, section 2.
      - the input pair doubled to w=24 a side (ABBAABBA), the integration capacitance
        a sized device of two units a side; every own row with a spread bounded by a
        goal at 0.8 of its limit; `make second-seeds` draws a second set of 20
-     - goals in signoff/alars.toml, run N; noise_total 0.283 LSB at ff_hot against the
-       0.264 LSB goal stands pending, since the other shares already add up to
-       0.256 LSB (note "alars_comparator: margins of release 4")
+     - goals in signoff/alars.toml, run N: every goal met but two, which stand
+       pending. noise_total read 0.283 LSB at ff_hot against 0.264, since the other
+       shares already add up to 0.256 LSB (note "alars_comparator: margins of release
+       4"); comparator_offset_sigma read 4.48 LSB against 4 on the draw of run N, 3.13
+       to 3.59 LSB on the draw before the power-down devices moved every draw
    * - R4-4
      - no power-down: 215 uW at tt and 376 uW at ff_hot with en low, and 17.5 uA from
        vref into the idle ladder
