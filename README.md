@@ -92,8 +92,13 @@ Every figure below comes from one run, named in the last column.
   of alars was SIGNOFF FAIL only because the goal on comparator_offset_sigma (4.478 LSB
   against 4) was missed and not yet listed, and alars_comparator and alars_ladder gave
   SIGNOFF PASS.
-- Run O is .ci/run on a clean clone of the commit that lands, whose circuits are those of
-  run N; its power bench simulates the controller at tt alone. Its time is in section 2.1.
+- Run O is .ci/run on a clean clone of commit 251f199 on 2026-12-25, with an empty HOME,
+  whose circuits are those of run N; its power bench simulates the controller at tt
+  alone. It exited 0 in 1843 s of wall time on 8 cores and 11,756 s of CPU time (196
+  core-minutes), with the figures of run N in every row (power at the extremes less the
+  controller, 134.86 and 381.65 uW). Its last signoff lines were SIGNOFF OPEN for alars,
+  whose two missed goals are listed in signoff/pending, and SIGNOFF PASS for
+  alars_comparator and alars_ladder. The commits after it change only documents.
 - Runs G to M are the runs of the second and third releases, on circuits before power-down
   and before the comparator's current was held at cold (run G: commit 963d1f7, run K:
   commit 592f17e, run L: `make sine-amplitudes` and `make inl-samples` on 592f17e).
@@ -191,6 +196,7 @@ last rows are the measured totals.
 | diffamp_offset, noise, ladder_dc, sh_track, sh_droop, amp_transfer, bias_startup, both loops | 87 | 1 to 197 s | about 16 |
 | model, model_inl, faults, flow, builds, tests, DRC, LVS and extraction | | | the remainder |
 | total, measured in run N | | | 240 |
+| total, measured in run O, the controller on kit cells at tt alone | | | 196 |
 | total, measured in run M of the third release | | | 167 |
 
 Run N is over the CI budget of section 9.8 of the architecture (150 core-minutes, 25
@@ -198,8 +204,11 @@ minutes of wall time on 8 cores). The chain deck's tolerance and the comparator 
 register step each halved their runs (notes "converter: what a chain run's CPU time is
 spent on" and "comparator_offset: the register step cost half of every run"), but the
 comparator's 80 runs with the ladder, the chain mismatch bench's power-down and the power
-bench at every corner added more. Run O simulates the controller at tt alone. The bar
-stays in signoff/pending as ci_cpu_bar. Under load every simulation's CPU time grows:
+bench at every corner added more. Run O simulates the controller at tt alone and took 196
+core-minutes and 30.7 minutes; the bar stays in signoff/pending as ci_cpu_bar. In run O
+the slowest command bench of each kind stayed within half of its time-out: the converter
+809 s of 30 minutes, the power bench 927 s of 40, the flow 227 s of 30, the model 113 s
+of 20 and a chain mismatch run 140 s of 30. Under load every simulation's CPU time grows:
 a converter setting took 75 to 110 s of CPU with two corners running and 105 to 142 s in
 run N.
 

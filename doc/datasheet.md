@@ -436,5 +436,6 @@ each corner are shown below (run N).
   as the chain drives it: 2349 s of wall time on 8 cores and 14,400 s of CPU time. Every
   row was met; alars gave SIGNOFF FAIL only for the goal on comparator_offset_sigma,
   missed and not yet listed, and the drawn cells SIGNOFF PASS.
-- Run O is .ci/run on a clean clone of the commit that lands, with the circuits of run N
-  (README, section 2).
+- Run O is .ci/run on a clean clone of commit 251f199 on 2026-12-25, with the circuits of
+  run N: exit 0, SIGNOFF OPEN for alars with its two missed goals listed, SIGNOFF PASS for
+  the drawn cells, 1843 s of wall time and 11,756 s of CPU time (README, section 2).
