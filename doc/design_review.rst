@@ -166,6 +166,12 @@ checked with the shortest simulation that could show it where the part exists.
        buffer from transistor sweeps at each corner
      - the model bench sweeps the subtractor and buffer curves and runs sh_track at
        its own corner, and the model interpolates the curves (run J)
+   * - R2-3
+     - enabled once at power-up, then converting as the temperature moves, with the
+       offset stored at the first temperature
+     - serious
+     - a new enable after a change of supply or temperature, in the datasheet
+     - none, as every bench calibrates at its own corner
 
 4 Review of the first release
 =============================

@@ -232,6 +232,8 @@ en rises with the release of rst_n alike. While en is low, valid and cal_busy ar
 code, offset and cal_overflow keep their last values, and the analog is powered down
 (section 6.1). pwr_on falls on the edge that idles the controller, so a conversion under
 way when en falls is dropped, with no strobe. The next rising edge of en calibrates again.
+The eight-point error and the gain error of section 4 hold for a calibration made at the
+supply and temperature of the conversion.
 
 The raw code runs from 1 to 1023, so with a stored offset o the calibrated code runs from
 1 − o to 1023 − o, clamped to 0 and 1023. Over the whole calibration range of ±64 LSB,
@@ -300,7 +302,7 @@ The requirements on the system are listed in this table.
 | rst_n release | after vdda reaches 90 % | the controller's registers must not start before the supplies; its 12-cycle start-up wait counts from pwr_on |
 | rst_n release against clk | away from a rising edge of clk, at least 20 ns before it | rst_n is released asynchronously with no synchroniser inside the macro, and the flow's timing constraint bounds the recovery path by 20 ns |
 | en low time | at least 2 clock cycles | en passes a two-flip-flop synchroniser |
-| en after a supply change | toggle en | the stored offset is that of the last calibration |
+| en after a change of supply or temperature | toggle en | the stored offset is that of the supply and temperature of the last calibration, and the amplifiers' offsets move with temperature |
 
 The bias starts from a 1 ms supply ramp and from its zero-current state within the time
 given in section 4, and wakes from power-down within the time given in section 6.1. With
