@@ -170,8 +170,8 @@ checked with the shortest simulation that could show it where the part exists.
      - enabled once at power-up, then converting as the temperature moves, with the
        offset stored at the first temperature
      - serious
-     - a new enable after a change of supply or temperature, in the datasheet
-     - none, as every bench calibrates at its own corner
+     - the datasheet asks for en after a change of supply or temperature
+     - none, as each bench calibrates at its corner
 
 4 Review of the first release
 =============================
