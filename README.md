@@ -99,6 +99,12 @@ Every figure below comes from one run, named in the last column.
   controller, 134.86 and 381.65 uW). Its last signoff lines were SIGNOFF OPEN for alars,
   whose two missed goals are listed in signoff/pending, and SIGNOFF PASS for
   alars_comparator and alars_ladder. The commits after it change only documents.
+- Run Q is .ci/run on a clean clone of commit f17a17c on 2026-12-25, with an empty HOME,
+  whose circuits are those of run O and whose changes since are to documents only. It
+  exited 0 in 1644 s of wall time on 8 cores and 11,166 s of CPU time (186 core-minutes),
+  with the figures of run N in every row of the specification, every own row and both
+  missed goals. Its last signoff lines were SIGNOFF OPEN for alars, whose two missed goals
+  are listed in signoff/pending, and SIGNOFF PASS for alars_comparator and alars_ladder.
 - Runs G to M are the runs of the second and third releases, on circuits before power-down
   and before the comparator's current was held at cold (run G: commit 963d1f7, run K:
   commit 592f17e, run L: `make sine-amplitudes` and `make inl-samples` on 592f17e).
@@ -202,6 +208,7 @@ last rows are the measured totals.
 | model, model_inl, faults, flow, builds, tests, DRC, LVS and extraction | | | the remainder |
 | total, measured in run N | | | 240 |
 | total, measured in run O, the controller on kit cells at tt alone | | | 196 |
+| total, measured in run Q, the circuits of run O | | | 186 |
 | total, measured in run M of the third release | | | 167 |
 
 Run N is over the CI budget of section 9.8 of the architecture (150 core-minutes, 25
@@ -215,7 +222,10 @@ the slowest command bench of each kind stayed within half of its time-out: the c
 809 s of 30 minutes, the power bench 927 s of 40, the flow 227 s of 30, the model 113 s
 of 20 and a chain mismatch run 140 s of 30. Under load every simulation's CPU time grows:
 a converter setting took 75 to 110 s of CPU with two corners running and 105 to 142 s in
-run N.
+run N. Run Q, on the circuits of run O, took 186 core-minutes and 27.4 minutes, and its
+slowest command benches, timed from the first to the last write of each run's log, were
+the converter 690 s of 30 minutes, the power bench 876 s of 40, the flow 209 s of 30, the
+model 118 s of 20, a chain mismatch run 137 s of 30 and a model_inl run 9 s of 10.
 
 ## 3 Building and testing
 
